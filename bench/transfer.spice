@@ -15,8 +15,10 @@ Rpd pd_source pd 50
 
 * start x in the middle of its ramp
 * Without this the operating point leaves x at the detector threshold with the stack half on.
-* From mid-ramp the clamp starts within 0.1 mV of its settled mean, so 5 us of settling serve.
 .ic v(xchan.xcore.x)={vdd - 0.45}
+
+* Every period enters the fit, so the reset edge needs the tight tolerance.
+.options reltol=1e-4
 
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
@@ -27,22 +29,32 @@ echo "# role current_a period_s" > periods.txt
 let worst_margin = 10
 set worst_margin = "$&worst_margin"
 
+* periods averaged
+set periods = 4
+let last_rise = $periods + 1
+set last_rise = "$&last_rise"
+
 * step the reference current
 foreach current 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6
   alterparam iin = $current
   reset
   let period = 125e-15 / $current + 8e-9
-  let stop = 5e-6 + 14 * period
+
+  * settle for 1 us and 0.5 pC
+  * The reference path settles more slowly at low current, where the long wait costs few resets.
+  let settle = 1e-6 + 0.5e-12 / $current
+  set settle = "$&settle"
+  let stop = $settle + ($periods + 2.5) * period
   let step = period / 40
   set stop = "$&stop"
   set step = "$&step"
   tran $step $stop
-  meas tran t_first when v(pulse)=v(mid) rise=1 td=5u
-  meas tran t_last when v(pulse)=v(mid) rise=11 td=5u
+  meas tran t_first when v(pulse)=v(mid) rise=1 td=$settle
+  meas tran t_last when v(pulse)=v(mid) rise=$last_rise td=$settle
   meas tran i_mean avg i(viref) from=$&t_first to=$&t_last
   let headroom = v(xchan.xcore.x) - v(xchan.xcore.force)
   meas tran margin min headroom from=$&t_first to=$&t_last
-  let mean_period = (t_last - t_first) / 10
+  let mean_period = (t_last - t_first) / $periods
   let nominal = $current
   let role_is_ref = (nominal eq 2e-7) or (nominal eq 2e-6)
   if role_is_ref
