@@ -20,6 +20,9 @@ Rpd pd_source pd 50
 Ikick xchan.xcore.x 0 pulse(0 {kick_charge / 1n} 5n 100p 100p 0.9n 1)
 .options method=gear
 
+* At reltol 1e-3 the pulse count moved by one at ss_cold.
+.options reltol=1e-4
+
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
 Vupper upper 0 {vdd - 0.15}
