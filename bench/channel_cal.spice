@@ -1,5 +1,7 @@
 leccount channel_cal: a device read through two-point calibration
 .param iin=1u vg_lvt=0
+* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
+.options reltol=1e-4
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 
@@ -17,20 +19,20 @@ Rsvt vg_svt_servo vg_svt 1k
 Vdda vdda 0 {vdd}
 Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
-* reference sink, 200 nA then 2 uA from the end of the first frame
+* reference sink, 200 nA then 2 uA during the first blank
 Viref iref iref_sink 0
-Vsink_level sink_level 0 pwl(0 200n 200.6u 200n 200.7u 2u)
+Vsink_level sink_level 0 pwl(0 200n 30u 200n 30.1u 2u)
 Bsink iref_sink 0 I = v(sink_level) / (1 + exp(-40 * (v(sel_ref) - {vdd} / 2))) * min(1, max(v(iref_sink), 0) / 0.1)
 Rshunt iref_sink 0 1G
 Cshunt iref_sink 0 2p
 
-* controller with 100 us frames at 20 MHz
+* controller with 40 us frames at 20 MHz
 .model leccount_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/leccount_cosim.vvp"]
 Xctrl clk rst_n pd code3 code2 code1 code0 pulse
 + sel0_ctrl sel1_ctrl sel2_ctrl sel3_ctrl sel4_ctrl sel5_ctrl sel6_ctrl sel7_ctrl sel_ref_ctrl valid ovf
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
-+ leccount_ctrl_cosim frame=2000 vlogic={vdig}
++ leccount_ctrl_cosim frame=800 vlogic={vdig}
 
 * select lines through the controller's drive
 Rsel0 sel0_ctrl sel0 50
@@ -44,21 +46,21 @@ Rsel7 sel7_ctrl sel7 50
 Rsel_ref sel_ref_ctrl sel_ref 50
 
 * 20 MHz clock and reset release
-* A blank lasts at least a frame, so each of the two blanks and three frames takes 100 us.
+* A blank lasts 1024 cycles (51.2 us), longer than the 40 us frame.
 Vclk clk_source 0 pulse(0 {vdig} 25n 1n 1n 24n 50n)
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 200n 0 201n {vdig})
 Rrst rst_source rst_n 50
 
-* reference (code 8), then device 3 (code 3) during the second frame
+* reference (code 8), then device 3 (code 3) before the first blank ends
 Vlow low 0 0
 Rpd low pd 50
-Vcode3 code3_source 0 pwl(0 {vdig} 250u {vdig} 250.001u 0)
+Vcode3 code3_source 0 pwl(0 {vdig} 49u {vdig} 49.001u 0)
 Rcode3 code3_source code3 50
 Rcode2 low code2 50
-Vcode1 code1_source 0 pwl(0 0 250u 0 250.001u {vdig})
+Vcode1 code1_source 0 pwl(0 0 49u 0 49.001u {vdig})
 Rcode1 code1_source code1 50
-Vcode0 code0_source 0 pwl(0 0 250u 0 250.001u {vdig})
+Vcode0 code0_source 0 pwl(0 0 49u 0 49.001u {vdig})
 Rcode0 code0_source code0 50
 
 * count as a number, and thresholds
@@ -69,47 +71,41 @@ Bcount count 0 V = (v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count3)
 Vmid mid 0 {vdig / 2}
 
 .control
-save v(valid) v(mid) v(count) v(vg_svt_servo) i(viref) i(vreplica)
+save v(valid) v(mid) v(count) v(pulse) v(vg_svt_servo) i(viref) i(vreplica)
 
-echo "running a blank, two reference frames, a blank and a device frame"
-tran 10n 502u
+echo "running the reference blank, the device blank and a device frame"
+tran 10n 144u
 
-* Frame k spans the frame length before valid, less the counter's lag.
-* The 2 uA frame holds the reference path's settling after the step, so its
-* true current is the mean current into the pin over that window.
-let lag = 2 * 50n + 2.5n
-let frame = 2000 * 50n
+* reference periods from the reset edges while the reference is selected
+* The 200 nA window starts 20 us after pd falls and the 2 uA window 10 us after
+* the step, both settled on the reference path.
 echo "# role current_a period_s" > periods.txt
-meas tran valid_low when v(valid)=v(mid) rise=1
-meas tran valid_high when v(valid)=v(mid) rise=2
-meas tran valid_device when v(valid)=v(mid) rise=3
-let read_low = valid_low + 20n
-let read_high = valid_high + 20n
-let read_device = valid_device + 20n
-meas tran count_low find v(count) at=$&read_low
-meas tran count_high find v(count) at=$&read_high
-meas tran count_device find v(count) at=$&read_device
+meas tran low_first when v(pulse)=v(mid) rise=1 td=20u
+meas tran low_last when v(pulse)=v(mid) rise=11 td=20u
+meas tran high_first when v(pulse)=v(mid) rise=1 td=40u
+meas tran high_last when v(pulse)=v(mid) rise=41 td=40u
+meas tran current_low avg i(viref) from=$&low_first to=$&low_last
+meas tran current_high avg i(viref) from=$&high_first to=$&high_last
+let period_low = (low_last - low_first) / 10
+let period_high = (high_last - high_first) / 40
 
-* true currents over each frame
-let end_low = valid_low - lag
-let start_low = end_low - frame
-let end_high = valid_high - lag
-let start_high = end_high - frame
+* device current through the controller's count
+* The frame spans the frame length before valid, less the counter's lag.
+let lag = 2 * 50n + 2.5n
+let frame = 800 * 50n
+meas tran valid_device when v(valid)=v(mid) rise=1
+let read_device = valid_device + 20n
+meas tran count_device find v(count) at=$&read_device
 let end_device = valid_device - lag
 let start_device = end_device - frame
-meas tran current_low avg i(viref) from=$&start_low to=$&end_low
-meas tran current_high avg i(viref) from=$&start_high to=$&end_high
 meas tran current_device avg i(vreplica) from=$&start_device to=$&end_device
-
-* periods from the counts
-let period_low = frame / floor(count_low + 0.5)
-let period_high = frame / floor(count_high + 0.5)
 let period_device = frame / floor(count_device + 0.5)
 let device = -current_device
+
 echo "ref $&current_low $&period_low" >> periods.txt
 echo "ref $&current_high $&period_high" >> periods.txt
 echo "point $&device $&period_device" >> periods.txt
 meas tran gate avg v(vg_svt_servo) from=$&start_device to=$&end_device
-echo "counts $&count_low $&count_high $&count_device, device gate $&gate V"
+echo "device count $&count_device, device gate $&gate V"
 .endc
 .end

@@ -1,5 +1,7 @@
 leccount charge: charge per count before calibration
 .param iin=1u vg_svt=0 vg_lvt=0
+* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
+.options reltol=1e-4
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 .include bench/leccount_gate.spice

@@ -20,6 +20,13 @@ Rpd pd_source pd 50
 Vdig_level dig_level 0 {vdig}
 Vnominal nominal 0 {iin}
 
+* clamp copy driven to its ceiling
+* The sense input sits 50 mV below vd, so the amplifier output rises to its highest level.
+Xceiling vdda 0 vd ceiling_sense ceiling_force vdda 0 0 leccount_clamp
+Vceiling_sense ceiling_sense 0 0.45
+Iceiling ceiling_force 0 {iin}
+Cceiling ceiling_force 0 0.15p
+
 .control
 let worst_margin = 360
 set worst_margin = "$&worst_margin"
@@ -41,6 +48,13 @@ foreach path 0 1
   alterparam ref_on = $path
   reset
   alter vsvt dc = $gate
+
+  * amplifier headroom on the reference path
+  if $path eq 1
+    op
+    let headroom_mv = (v(xceiling.gate) - v(xchan.xclamp.gate)) * 1000
+    echo "headroom_mv = $&headroom_mv"
+  end
 
   * voltage injection
   alter @vinject[acmag] = 1
