@@ -5,10 +5,14 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff clean
+.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings calibrate clean
 
+# Show the channel counting at typical.
 all: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# Read a device through the two-point calibration at typical (about 10 minutes).
+calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
 
 build: $(COSIM)
@@ -43,6 +47,17 @@ signoff: build
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Run each block's shortest testbenches once at every crossing, outside the sign-off run.
+CROSSINGS_CONFIG := signoff/crossings/leccount_crossings.toml
+CROSSINGS := ss_cold_nominal_passives,ff_hot_low_supply,ss_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+
+crossings: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) clamp loop --corner $(CROSSINGS) --at iin=1e-7,2e-6 --samples 0 -j 2 \
+		--out build/crossings/clamp > build/crossings/clamp.log 2>&1; status=$$?; cat build/crossings/clamp.log; exit $$status
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings/integ > build/crossings/integ.log 2>&1; status=$$?; cat build/crossings/integ.log; exit $$status
 
 clean:
 	rm -rf build
