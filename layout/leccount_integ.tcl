@@ -1,0 +1,453 @@
+# leccount integrator layout
+
+drc off
+snap internal
+load leccount_integ
+box 0 0 0 0
+
+# geometry helpers
+proc snapped {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return [format %.3fum [snapped $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Place a kit transistor with its left ring edge at left and its rail-side ring at rail.
+# Transistors of kind p hang from a rail above them and n ones stand on a rail below.
+# Their gate contacts sit on the side away from the rail, joined by a metal1 bar
+# that ends beside the last source/drain column.
+proc transistor {name model w l nf kind left rail} {
+    global device
+    set thick [string match *g5v0* $model]
+    set gate_to_poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+    set effective [expr {$thick ? 0.0 : 0.185}]
+    set tap_space [expr {$thick ? 0.38 : 0.28}]
+    set gate_space [expr {$thick ? 0.38 : 0.20}]
+
+    # Follow the kit generator's finger pitch and core offsets.
+    set half_gate [expr {$l / 2.0}]
+    if {$nf > 1 && $half_gate < $effective / 2.0} {
+        set half_gate [expr {ceil($effective / 2.0 / 0.005 - 1e-6) * 0.005}]
+    }
+    set finger [expr {2.0 * $half_gate + 0.58}]
+    set pitch [expr {$finger - 0.29}]
+    set core_x [expr {($nf - 1) * $pitch + $finger}]
+    set contacted [expr {$w / 2.0 + $gate_to_poly + 0.165}]
+    set bare [expr {$w / 2.0 + 0.13}]
+    set ring_x [expr {$core_x / 2.0 + $tap_space + 0.145}]
+    set ring_y [expr {$bare / 2.0 + $contacted / 2.0 + $gate_space + 0.145}]
+    set margin [expr {$thick ? 0.35 : 0.265}]
+
+    if {$kind eq "p"} {
+        set options [list topc 0 botc 1 viagt 100]
+        set shift [expr {($contacted - $bare) / 2.0}]
+        set center_y [expr {$rail - $ring_y}]
+        set gate_side -1
+    } else {
+        set options [list topc 1 botc 0 viagb 100]
+        set shift [expr {($bare - $contacted) / 2.0}]
+        set center_y [expr {$rail + $ring_y}]
+        set gate_side 1
+    }
+    set center_x [expr {$left + $margin + $ring_x}]
+
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nf {*}$options]
+    box [um $center_x] [um $center_y] [um $center_x] [um $center_y]
+    getcell $cell child 0 0 parent [um $center_x] [um $center_y]
+    identify $name
+
+    set body_y [expr {$center_y + $shift}]
+    set columns {}
+    for {set column 0} {$column <= $nf} {incr column} {
+        lappend columns [expr {$center_x + ($column - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set index 0} {$index < $nf} {incr index} {
+        lappend fingers [expr {$center_x + ($index - ($nf - 1) / 2.0) * $pitch}]
+    }
+    set gate_y [expr {$body_y + $gate_side * ($w / 2.0 + $gate_to_poly)}]
+    set gate_x [expr {[lindex $columns end] + 0.5}]
+    set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    rect metal1 [expr {[lindex $fingers 0] - $pad}] [expr {$gate_y - 0.12}] \
+        [expr {$gate_x + 0.16}] [expr {$gate_y + 0.12}]
+    square via1 $gate_x $gate_y 0.32
+
+    set device($name,columns) $columns
+    set device($name,body) $body_y
+    set device($name,gate) [list $gate_x $gate_y]
+    set device($name,rail) $rail
+    set device($name,kind) $kind
+    set device($name,bottom) [expr {$center_y - $ring_y - $margin}]
+    set device($name,top) [expr {$center_y + $ring_y + $margin}]
+    return [expr {$center_x + $ring_x + $margin}]
+}
+
+# Tie a source/drain column straight to its rail in metal1.
+proc tie {name column} {
+    global device
+    set x [lindex $device($name,columns) $column]
+    rect metal1 [expr {$x - 0.115}] $device($name,body) [expr {$x + 0.115}] $device($name,rail)
+}
+
+# Note a terminal that joins its net's track.
+# Terminal is g for the gate or a source/drain column index.
+proc wire {name terminal net} {
+    global device terminals
+    if {$terminal eq "g"} {
+        lassign $device($name,gate) x y
+    } else {
+        set x [lindex $device($name,columns) $terminal]
+        set y $device($name,body)
+        square via1 $x $y 0.32
+    }
+    lappend terminals [list $net,$device($name,kind) $x $y]
+}
+
+# Pack the tracks of one side, each on the first free level from start.
+proc pack_tracks {names start step} {
+    global track
+    set spans {}
+    foreach name $names {
+        lappend spans [list $name {*}[lrange $track($name) 1 2]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span name low high
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] > $low - 1.0} {
+            incr row
+        }
+        if {$row == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $row $high
+        }
+        lset track($name) 0 [expr {$start + $step * $row}]
+    }
+    return [llength $ends]
+}
+
+# Give the pfet terminals tracks in the upper half of the channel and the nfet
+# terminals tracks in the lower half, so that no metal2 stubs of the two rows
+# meet. A net with both gets a metal4 riser between its two tracks.
+proc assign_tracks {bottom top pitch} {
+    global terminals track risers
+    foreach item $terminals {
+        lassign $item name x
+        if {[info exists track($name)]} {
+            lassign $track($name) level low high
+            set track($name) [list 0 [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            set track($name) [list 0 $x $x]
+        }
+    }
+    set upper [array names track *,p]
+    set lower [array names track *,n]
+
+    set risers {}
+    foreach name $upper {
+        set net [lindex [split $name ,] 0]
+        if {![info exists track($net,n)]} {
+            continue
+        }
+        set x [expr {max([lindex $track($net,p) 1], [lindex $track($net,n) 1])}]
+        while {1} {
+            set free 1
+            foreach riser $risers {
+                if {abs([lindex $riser 1] - $x) < 0.7} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+            set x [expr {$x + 0.1}]
+        }
+        lappend risers [list $net $x]
+        foreach side {p n} {
+            lassign $track($net,$side) level low high
+            set track($net,$side) [list $level [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
+    }
+
+    set used_upper [pack_tracks $upper $top -$pitch]
+    set used_lower [pack_tracks $lower $bottom $pitch]
+    set placed {}
+    foreach riser $risers {
+        lassign $riser net x
+        lappend placed [list $net $x [lindex $track($net,n) 0] [lindex $track($net,p) 0]]
+    }
+    set risers $placed
+    return [list $used_upper $used_lower]
+}
+
+# Draw the stubs in metal2, the tracks in metal3 and the risers in metal4.
+proc draw_wiring {} {
+    global terminals track risers
+    foreach item $terminals {
+        lassign $item name x y
+        set level [lindex $track($name) 0]
+        rect metal2 [expr {$x - 0.1}] [expr {min($y, $level) - 0.16}] \
+            [expr {$x + 0.1}] [expr {max($y, $level) + 0.16}]
+        square metal2 $x $level 0.37
+        square via2 $x $level 0.28
+    }
+    foreach name [array names track] {
+        lassign $track($name) level low high
+        set middle [expr {($low + $high) / 2.0}]
+        set half [expr {max(($high - $low) / 2.0 + 0.2, 0.35)}]
+        rect metal3 [expr {$middle - $half}] [expr {$level - 0.2}] [expr {$middle + $half}] [expr {$level + 0.2}]
+    }
+    foreach riser $risers {
+        lassign $riser net x low high
+        rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        square via3 $x $low 0.32
+        square via3 $x $high 0.32
+    }
+}
+
+# Stack vias from metal1 up to metal3 at one point.
+proc stack13 {x y} {
+    square via1 $x $y 0.32
+    square metal2 $x $y 0.4
+    square via2 $x $y 0.28
+    square metal3 $x $y 0.4
+}
+
+# Put a port label on a metal square.
+proc pin {name layer x y number} {
+    square $layer $x $y 0.4
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name FreeSans 0 0 0 0 center $layer
+    port make $number
+}
+
+# set the sizes
+set size(N1) {sky130_fd_pr__nfet_g5v0d10v5 12 0.5 1}
+set size(P1) {sky130_fd_pr__pfet_01v8_lvt 6 1 1}
+set size(P14) {sky130_fd_pr__pfet_01v8 4 0.25 1}
+set size(P10) {sky130_fd_pr__pfet_01v8 2 0.25 1}
+set size(P11) {sky130_fd_pr__pfet_01v8_lvt 1 0.5 1}
+set size(N2) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(N3) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P2) {sky130_fd_pr__pfet_01v8 0.42 1.5 1}
+set size(P3) {sky130_fd_pr__pfet_01v8 0.42 0.25 1}
+set size(C2) {sky130_fd_pr__pfet_01v8 2 1 1}
+set size(N4) {sky130_fd_pr__nfet_01v8 0.84 0.15 1}
+set size(P4) {sky130_fd_pr__pfet_01v8 1.68 0.25 1}
+set size(N5) {sky130_fd_pr__nfet_01v8 3 0.15 1}
+set size(P5) {sky130_fd_pr__pfet_01v8 3 0.25 1}
+set size(P12) {sky130_fd_pr__pfet_01v8 4 0.5 2}
+set size(P13) {sky130_fd_pr__pfet_01v8 4 0.5 2}
+set size(N6) {sky130_fd_pr__nfet_01v8 1 0.15 1}
+set size(N7) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P6) {sky130_fd_pr__pfet_01v8 2 0.25 1}
+set size(P7) {sky130_fd_pr__pfet_01v8 2 0.25 1}
+set size(P15) {sky130_fd_pr__pfet_01v8 1.6 2 1}
+set size(N8) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P8) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
+set size(N9) {sky130_fd_pr__nfet_01v8 1 0.15 1}
+set size(P9) {sky130_fd_pr__pfet_01v8 2 0.25 1}
+set size(C1) {3.4 3.4}
+
+# set the channel
+set pitch 0.8
+set upper_rows 5
+set lower_rows 5
+
+# place the thick-oxide detector device
+set gap 0.2
+set left 0.0
+set right [transistor N1 {*}$size(N1) n $left 0.0]
+
+# place the nfet row
+set left [expr {$right + 2.0}]
+set nfet_left $left
+foreach name {N2 N3 N4 N5 N6 N7 N8 N9} {
+    set left [expr {[transistor $name {*}$size($name) n $left 0.0] + $gap}]
+}
+set nfet_right $left
+
+# place the channel
+set nfet_top 0.0
+foreach name {N2 N3 N4 N5 N6 N7 N8 N9} {
+    set nfet_top [expr {max($nfet_top, $device($name,top))}]
+}
+set channel [expr {$nfet_top + 0.5}]
+set channel_top [expr {$channel + $pitch * ($lower_rows + $upper_rows - 1) + 0.5}]
+
+# place the pfet row
+set tallest 0.0
+foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
+    lassign $size($name) model w l nf
+    set tallest [expr {max($tallest, $w + 1.9)}]
+}
+set prail [expr {$channel_top + $tallest}]
+set left $nfet_left
+set pfet_left $left
+foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
+    set left [expr {[transistor $name {*}$size($name) p $left $prail] + $gap}]
+}
+set pfet_right $left
+
+# wire the detector
+tie N1 0
+wire N1 1 n1
+wire N1 g x
+tie P14 0
+wire P14 1 v1
+wire P14 g pd
+wire P1 0 v1
+wire P1 1 n1
+wire P1 g x
+
+# wire the latch
+tie P10 0
+wire P10 1 k1
+wire P10 g pd
+wire P11 0 k1
+wire P11 1 n1
+wire P11 g h
+
+# wire the hold timer
+tie N2 0
+wire N2 1 h
+wire N2 g n1
+tie N3 0
+wire N3 1 h
+wire N3 g pd
+tie P2 0
+wire P2 1 g2
+wire P2 g pd
+wire P3 0 g2
+wire P3 1 h
+wire P3 g n1
+tie C2 0
+tie C2 1
+wire C2 g h
+
+# wire the stack driver
+tie N4 0
+wire N4 1 ha
+wire N4 g h
+tie P4 0
+wire P4 1 ha
+wire P4 g h
+tie N5 0
+wire N5 1 g
+wire N5 g ha
+tie P5 0
+wire P5 1 g
+wire P5 g ha
+
+# wire the reset stack
+tie P12 0
+tie P12 2
+wire P12 1 s1
+wire P12 g g
+wire P13 0 s1
+wire P13 2 s1
+wire P13 1 x
+wire P13 g g
+
+# wire the pulse gate
+tie N6 0
+wire N6 1 p0
+wire N6 g g
+tie N7 0
+wire N7 1 p0
+wire N7 g pd
+tie P6 0
+wire P6 1 p2
+wire P6 g pd
+wire P7 0 p2
+wire P7 1 p0
+wire P7 g g
+
+# wire the charge cancel and output buffer
+wire P15 0 x
+wire P15 1 x
+wire P15 g p0
+tie N8 0
+wire N8 1 p1
+wire N8 g p0
+tie P8 0
+wire P8 1 p1
+wire P8 g p0
+tie N9 0
+wire N9 1 pulse
+wire N9 g p1
+tie P9 0
+wire P9 1 pulse
+wire P9 g p1
+
+# assign the tracks
+lassign [assign_tracks $channel [expr {$channel_top - 0.5}] $pitch] used_upper used_lower
+puts "tracks used: $used_upper of $upper_rows above, $used_lower of $lower_rows below"
+if {$used_upper > $upper_rows || $used_lower > $lower_rows} {
+    error "the channel is short of tracks"
+}
+
+# draw the rails and the well
+set block_right [expr {max($nfet_right, $pfet_right)}]
+rect metal1 0.0 -0.2 $block_right 0.2
+rect metal1 $pfet_left [expr {$prail - 0.2}] $block_right [expr {$prail + 0.2}]
+set well_bottom $prail
+foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
+    set well_bottom [expr {min($well_bottom, $device($name,bottom))}]
+}
+rect nwell [expr {$pfet_left + 0.1}] [expr {$well_bottom + 0.1}] \
+    [expr {$pfet_right - $gap - 0.1}] [expr {$prail + 0.4}]
+
+# place the capacitor
+lassign $size(C1) cap_w cap_l
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
+set cap_x [expr {$block_right + 6.0}]
+set cap_y [expr {[lindex $track(x,p) 0]}]
+box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
+getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
+identify C1
+
+# wire the capacitor
+set plate_half [expr {($cap_w + 1.86) / 2.0}]
+set via_x [expr {$cap_x - $plate_half - 1.6}]
+rect metal4 [expr {$via_x - 0.2}] [expr {$cap_y - 0.3}] [expr {$cap_x - 0.5}] [expr {$cap_y + 0.3}]
+square via3 $via_x $cap_y 0.32
+square metal3 $via_x $cap_y 0.4
+lset track(x,p) 2 [expr {max([lindex $track(x,p) 2], $via_x)}]
+set strap_x [expr {$cap_x + $plate_half - 0.3}]
+rect metal3 [expr {$strap_x - 0.3}] -0.2 [expr {$strap_x + 0.3}] $cap_y
+rect metal1 $block_right -0.2 [expr {$strap_x + 0.3}] 0.2
+stack13 $strap_x 0.0
+
+draw_wiring
+
+# label the ports
+pin vdda metal1 [expr {$pfet_left + 0.5}] $prail 1
+pin vssa metal1 [expr {$nfet_left - 1.0}] 0.0 2
+lassign $track(x,p) level low high
+pin x metal3 [expr {$high - 0.1}] $level 3
+lassign $track(pd,p) level low high
+pin pd metal3 [expr {$low + 0.1}] $level 4
+lassign $track(pulse,p) level low high
+pin pulse metal3 [expr {$high - 0.1}] $level 5
+
+# write the layout
+file mkdir build/layout
+select clear
+gds write build/layout/leccount_integ.gds
+puts "wrote build/layout/leccount_integ.gds"
+quit -noprompt
