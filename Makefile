@@ -44,5 +44,19 @@ signoff: build
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Draw every block in layout/ with Magic and render a picture of each.
+.PHONY: layout
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)) $(patsubst layout/%.tcl,build/layout/%.png,$(wildcard layout/*.tcl))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
+	@grep -E '^(tracks used|wrote)' build/layout/$*.log
+
+build/layout/%.png: build/layout/%.gds scripts/layout_png.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $< $@ 600
+
 clean:
 	rm -rf build

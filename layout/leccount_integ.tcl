@@ -4,6 +4,7 @@ drc off
 snap internal
 load leccount_integ
 box 0 0 0 0
+set risers {}
 
 # geometry helpers
 proc snapped {value} {
@@ -25,11 +26,12 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Place a kit transistor with its left ring edge at left and its rail-side ring at rail.
-# Transistors of kind p hang from a rail above them and n ones stand on a rail below.
-# Their gate contacts sit on the side away from the rail, joined by a metal1 bar
+# Place a kit transistor with its left edge at left and its channel-side edge at edge.
+# A pfet (kind p) has its supply rail above it and an nfet below it, reached by a
+# metal1 strap from its guard ring; with no edge given, the ring sits on the rail.
+# The gate contacts sit on the side away from the rail, joined by a metal1 bar
 # that ends beside the last source/drain column.
-proc transistor {name model w l nf kind left rail} {
+proc transistor {name model w l nf kind left edge rail} {
     global device
     set thick [string match *g5v0* $model]
     set gate_to_poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
@@ -54,12 +56,14 @@ proc transistor {name model w l nf kind left rail} {
     if {$kind eq "p"} {
         set options [list topc 0 botc 1 viagt 100]
         set shift [expr {($contacted - $bare) / 2.0}]
-        set center_y [expr {$rail - $ring_y}]
+        set center_y [expr {$edge eq "" ? $rail - $ring_y : $edge + $margin + $ring_y}]
+        set ring_rail [expr {$center_y + $ring_y}]
         set gate_side -1
     } else {
         set options [list topc 1 botc 0 viagb 100]
         set shift [expr {($bare - $contacted) / 2.0}]
-        set center_y [expr {$rail + $ring_y}]
+        set center_y [expr {$edge eq "" ? $rail + $ring_y : $edge - $margin - $ring_y}]
+        set ring_rail [expr {$center_y - $ring_y}]
         set gate_side 1
     }
     set center_x [expr {$left + $margin + $ring_x}]
@@ -84,11 +88,12 @@ proc transistor {name model w l nf kind left rail} {
     rect metal1 [expr {[lindex $fingers 0] - $pad}] [expr {$gate_y - 0.12}] \
         [expr {$gate_x + 0.16}] [expr {$gate_y + 0.12}]
     square via1 $gate_x $gate_y 0.32
+    rect metal1 [expr {$center_x - 0.3}] $ring_rail [expr {$center_x + 0.3}] $rail
 
     set device($name,columns) $columns
     set device($name,body) $body_y
     set device($name,gate) [list $gate_x $gate_y]
-    set device($name,rail) $rail
+    set device($name,rail) $ring_rail
     set device($name,kind) $kind
     set device($name,bottom) [expr {$center_y - $ring_y - $margin}]
     set device($name,top) [expr {$center_y + $ring_y + $margin}]
@@ -144,7 +149,7 @@ proc pack_tracks {names start step} {
 # terminals tracks in the lower half, so that no metal2 stubs of the two rows
 # meet. A net with both gets a metal4 riser between its two tracks.
 proc assign_tracks {bottom top pitch} {
-    global terminals track risers
+    global terminals track risers reach
     foreach item $terminals {
         lassign $item name x
         if {[info exists track($name)]} {
@@ -154,13 +159,19 @@ proc assign_tracks {bottom top pitch} {
             set track($name) [list 0 $x $x]
         }
     }
+    foreach name [array names reach] {
+        if {![info exists track($name)]} {
+            continue
+        }
+        lassign $track($name) level low high
+        set track($name) [list 0 [expr {min($low, $reach($name))}] [expr {max($high, $reach($name))}]]
+    }
     set upper [array names track *,p]
     set lower [array names track *,n]
 
-    set risers {}
     foreach name $upper {
         set net [lindex [split $name ,] 0]
-        if {![info exists track($net,n)]} {
+        if {![info exists track($net,n)] || [lsearch -index 0 $risers $net] >= 0} {
             continue
         }
         set x [expr {max([lindex $track($net,p) 1], [lindex $track($net,n) 1])}]
@@ -188,6 +199,9 @@ proc assign_tracks {bottom top pitch} {
     set placed {}
     foreach riser $risers {
         lassign $riser net x
+        if {![info exists track($net,n)] || ![info exists track($net,p)]} {
+            continue
+        }
         lappend placed [list $net $x [lindex $track($net,n) 0] [lindex $track($net,p) 0]]
     }
     set risers $placed
@@ -200,8 +214,10 @@ proc draw_wiring {} {
     foreach item $terminals {
         lassign $item name x y
         set level [lindex $track($name) 0]
-        rect metal2 [expr {$x - 0.1}] [expr {min($y, $level) - 0.16}] \
-            [expr {$x + 0.1}] [expr {max($y, $level) + 0.16}]
+        # Widen a short stub to the via2 pad, so that its two pads leave no notch.
+        set half [expr {abs($y - $level) < 0.8 ? 0.185 : 0.1}]
+        rect metal2 [expr {$x - $half}] [expr {min($y, $level) - 0.16}] \
+            [expr {$x + $half}] [expr {max($y, $level) + 0.16}]
         square metal2 $x $level 0.37
         square via2 $x $level 0.28
     }
@@ -224,7 +240,7 @@ proc stack13 {x y} {
     square via1 $x $y 0.32
     square metal2 $x $y 0.4
     square via2 $x $y 0.28
-    square metal3 $x $y 0.4
+    square metal3 $x $y 0.5
 }
 
 # Put a port label on a metal square.
@@ -265,43 +281,63 @@ set size(C1) {3.4 3.4}
 
 # set the channel
 set pitch 0.8
-set upper_rows 5
-set lower_rows 5
+set upper_rows 7
+set lower_rows 3
 
-# place the thick-oxide detector device
+# set the rows
+# The thick-oxide detector device stands between the pfets on either side of
+# x and n1, and each nfet sits under the pfet it pairs with, to keep both short.
 set gap 0.2
-set left 0.0
-set right [transistor N1 {*}$size(N1) n $left 0.0]
-
-# place the nfet row
-set left [expr {$right + 2.0}]
-set nfet_left $left
-foreach name {N2 N3 N4 N5 N6 N7 N8 N9} {
-    set left [expr {[transistor $name {*}$size($name) n $left 0.0] + $gap}]
-}
-set nfet_right $left
+set well_gap 1.5
+set before {P12 P13 P15 P14 P1}
+set after {P11 P3 P10 P2 C2 P4 P5 P7 P6 P8 P9}
+set pfets [concat $before $after]
+set nfets {N2 N3 N4 N5 N6 N7 N8 N9}
+array set partner {N2 P3 N3 P2 N4 P4 N5 P5 N6 P7 N7 P6 N8 P8 N9 P9}
 
 # place the channel
 set nfet_top 0.0
-foreach name {N2 N3 N4 N5 N6 N7 N8 N9} {
-    set nfet_top [expr {max($nfet_top, $device($name,top))}]
+foreach name $nfets {
+    lassign $size($name) model w l nf
+    set nfet_top [expr {max($nfet_top, $w + 2.0)}]
 }
 set channel [expr {$nfet_top + 0.5}]
 set channel_top [expr {$channel + $pitch * ($lower_rows + $upper_rows - 1) + 0.5}]
 
-# place the pfet row
+# place the pfets and the detector device
 set tallest 0.0
-foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
+foreach name $pfets {
     lassign $size($name) model w l nf
-    set tallest [expr {max($tallest, $w + 1.9)}]
+    set tallest [expr {max($tallest, $w + 2.2)}]
 }
 set prail [expr {$channel_top + $tallest}]
-set left $nfet_left
-set pfet_left $left
-foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
-    set left [expr {[transistor $name {*}$size($name) p $left $prail] + $gap}]
+set left 0.0
+foreach name $before {
+    set device($name,left) $left
+    set left [expr {[transistor $name {*}$size($name) p $left $channel_top $prail] + $gap}]
 }
-set pfet_right $left
+set well_left_end [expr {$left - $gap}]
+set left [expr {$left - $gap + $well_gap}]
+set detector_left $left
+set left [expr {[transistor N1 {*}$size(N1) n $left "" 0.0] + $well_gap}]
+# Take the detector device's terminals to the upper tracks, with the pfets it
+# meets, which saves x and n1 a second track.
+set device(N1,kind) p
+set detector_right [expr {$left - $well_gap}]
+set well_right_start $left
+foreach name $after {
+    set device($name,left) $left
+    set left [expr {[transistor $name {*}$size($name) p $left $channel_top $prail] + $gap}]
+}
+set pfet_right [expr {$left - $gap}]
+
+# place the nfet row
+set left $detector_right
+foreach name $nfets {
+    set left [expr {max($left, $device($partner($name),left))}]
+    set left [expr {[transistor $name {*}$size($name) n $left [expr {$channel - 0.5}] 0.0] + $gap}]
+}
+set nfet_right [expr {$left - $gap}]
 
 # wire the detector
 tie N1 0
@@ -394,50 +430,55 @@ tie P9 0
 wire P9 1 pulse
 wire P9 g p1
 
-# assign the tracks
-lassign [assign_tracks $channel [expr {$channel_top - 0.5}] $pitch] used_upper used_lower
-puts "tracks used: $used_upper of $upper_rows above, $used_lower of $lower_rows below"
-if {$used_upper > $upper_rows || $used_lower > $lower_rows} {
-    error "the channel is short of tracks"
-}
-
-# draw the rails and the well
-set block_right [expr {max($nfet_right, $pfet_right)}]
-rect metal1 0.0 -0.2 $block_right 0.2
-rect metal1 $pfet_left [expr {$prail - 0.2}] $block_right [expr {$prail + 0.2}]
-set well_bottom $prail
-foreach name {P14 P1 P10 P11 P2 P3 C2 P4 P5 P12 P13 P6 P7 P15 P8 P9} {
-    set well_bottom [expr {min($well_bottom, $device($name,bottom))}]
-}
-rect nwell [expr {$pfet_left + 0.1}] [expr {$well_bottom + 0.1}] \
-    [expr {$pfet_right - $gap - 0.1}] [expr {$prail + 0.4}]
-
-# place the capacitor
+# place the capacitor over the reset stack
+# Its bottom plate keeps 1.2 um above the top track, as the MIM rules ask of
+# unrelated metal3.
 lassign $size(C1) cap_w cap_l
+set plate_half [expr {($cap_w + 1.86) / 2.0}]
+set cap_x [expr {$device(P12,left) + $plate_half}]
+set cap_y [expr {$channel_top + 1.2 + ($cap_l + 0.4) / 2.0}]
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
-set cap_x [expr {$block_right + 6.0}]
-set cap_y [expr {[lindex $track(x,p) 0]}]
 box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
 getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
 identify C1
 
-# wire the capacitor
-set plate_half [expr {($cap_w + 1.86) / 2.0}]
-set via_x [expr {$cap_x - $plate_half - 1.6}]
-rect metal4 [expr {$via_x - 0.2}] [expr {$cap_y - 0.3}] [expr {$cap_x - 0.5}] [expr {$cap_y + 0.3}]
-square via3 $via_x $cap_y 0.32
-square metal3 $via_x $cap_y 0.4
-lset track(x,p) 2 [expr {max([lindex $track(x,p) 2], $via_x)}]
-set strap_x [expr {$cap_x + $plate_half - 0.3}]
-rect metal3 [expr {$strap_x - 0.3}] -0.2 [expr {$strap_x + 0.3}] $cap_y
-rect metal1 $block_right -0.2 [expr {$strap_x + 0.3}] 0.2
-stack13 $strap_x 0.0
+# drop the top plate to x and the bottom plate to vssa in metal4
+# The vssa drop crosses the channel, so it is kept as clear of the risers as they
+# are of each other.
+set drop_x [expr {$cap_x - 0.73}]
+set reach(x,p) $drop_x
+set reach(x,n) $drop_x
+set ground_x [expr {$cap_x + $plate_half - 0.25}]
+lappend risers [list x $drop_x] [list vssa $ground_x]
+
+# assign the tracks
+lassign [assign_tracks $channel [expr {$channel_top - 0.5}] $pitch] used_upper used_lower
+puts "tracks used: $used_upper of $upper_rows above, $used_lower of $lower_rows below"
+if {$used_upper > $upper_rows || $used_lower > $lower_rows} {
+    error "the channel needs $used_upper tracks above and $used_lower below"
+}
+rect metal4 [expr {$drop_x - 0.2}] [expr {[lindex $track(x,p) 0] - 0.2}] [expr {$drop_x + 0.2}] $cap_y
+square via3 $drop_x [lindex $track(x,p) 0] 0.32
+rect metal4 [expr {$ground_x - 0.2}] -0.2 [expr {$ground_x + 0.2}] $cap_y
+square via3 $ground_x 0.0 0.32
+stack13 $ground_x 0.0
+
+# draw the rails and the wells
+set block_right [expr {max($nfet_right, $pfet_right, $ground_x + 0.2)}]
+rect metal1 0.0 -0.2 $block_right 0.2
+rect metal1 0.0 [expr {$prail - 0.2}] $block_right [expr {$prail + 0.2}]
+set well_bottom $prail
+foreach name $pfets {
+    set well_bottom [expr {min($well_bottom, $device($name,bottom))}]
+}
+rect nwell 0.0 $well_bottom $well_left_end [expr {$prail + 0.4}]
+rect nwell $well_right_start $well_bottom $pfet_right [expr {$prail + 0.4}]
 
 draw_wiring
 
 # label the ports
-pin vdda metal1 [expr {$pfet_left + 0.5}] $prail 1
-pin vssa metal1 [expr {$nfet_left - 1.0}] 0.0 2
+pin vdda metal1 0.5 $prail 1
+pin vssa metal1 0.5 0.0 2
 lassign $track(x,p) level low high
 pin x metal3 [expr {$high - 0.1}] $level 3
 lassign $track(pd,p) level low high
