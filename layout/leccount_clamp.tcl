@@ -345,7 +345,7 @@ proc pin {name layer x y number} {
     port make $number
 }
 
-# set the sizes
+# set the sizes, with widths per finger
 set size(Ipdn) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(Ipdp) {sky130_fd_pr__pfet_01v8 0.84 0.15 1}
 set size(Iseln) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}

@@ -26,7 +26,8 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Place a kit transistor with its left edge at left and its channel-side edge at edge.
+# Place a kit transistor with its left edge at left, or with its gate via at x
+# when left is given as {gate x}, and its channel-side edge at edge.
 # A pfet (kind p) has its supply rail above it and an nfet below it, reached by a
 # metal1 strap from its guard ring; with no edge given, the ring sits on the rail.
 # The gate contacts sit on the side away from the rail, joined by a metal1 bar
@@ -66,7 +67,11 @@ proc transistor {name model w l nf kind left edge rail} {
         set ring_rail [expr {$center_y - $ring_y}]
         set gate_side 1
     }
-    set center_x [expr {$left + $margin + $ring_x}]
+    if {[lindex $left 0] eq "gate"} {
+        set center_x [expr {[lindex $left 1] - 0.5 - $nf * $pitch / 2.0}]
+    } else {
+        set center_x [expr {$left + $margin + $ring_x}]
+    }
 
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nf {*}$options]
     box [um $center_x] [um $center_y] [um $center_x] [um $center_y]
@@ -95,6 +100,7 @@ proc transistor {name model w l nf kind left edge rail} {
     set device($name,gate) [list $gate_x $gate_y]
     set device($name,rail) $ring_rail
     set device($name,kind) $kind
+    set device($name,left) [expr {$center_x - $ring_x - $margin}]
     set device($name,bottom) [expr {$center_y - $ring_y - $margin}]
     set device($name,top) [expr {$center_y + $ring_y + $margin}]
     return [expr {$center_x + $ring_x + $margin}]
@@ -107,9 +113,10 @@ proc tie {name column} {
     rect metal1 [expr {$x - 0.115}] $device($name,body) [expr {$x + 0.115}] $device($name,rail)
 }
 
-# Note a terminal that joins its net's track.
+# Note a terminal that joins its net's track, on the side of the channel that
+# faces its row unless side names the other.
 # Terminal is g for the gate or a source/drain column index.
-proc wire {name terminal net} {
+proc wire {name terminal net {side ""}} {
     global device terminals
     if {$terminal eq "g"} {
         lassign $device($name,gate) x y
@@ -118,7 +125,10 @@ proc wire {name terminal net} {
         set y $device($name,body)
         square via1 $x $y 0.32
     }
-    lappend terminals [list $net,$device($name,kind) $x $y]
+    if {$side eq ""} {
+        set side $device($name,kind)
+    }
+    lappend terminals [list $net,$side $x $y]
 }
 
 # Pack the tracks of one side, each on the first free level from start.
@@ -235,6 +245,27 @@ proc draw_wiring {} {
     }
 }
 
+# Stop on any two stubs of different nets that come too close.
+proc check_stubs {} {
+    global terminals track
+    foreach first $terminals {
+        foreach second $terminals {
+            lassign $first name1 x1 y1
+            lassign $second name2 x2 y2
+            set net1 [lindex [split $name1 ,] 0]
+            set net2 [lindex [split $name2 ,] 0]
+            if {$net1 eq $net2 || $x1 > $x2 || $x2 - $x1 >= 0.42} {
+                continue
+            }
+            set level1 [lindex $track($name1) 0]
+            set level2 [lindex $track($name2) 0]
+            if {min($y1, $level1) < max($y2, $level2) + 0.46 && min($y2, $level2) < max($y1, $level1) + 0.46} {
+                error "stubs of $net1 and $net2 meet near x = $x1"
+            }
+        }
+    }
+}
+
 # Stack vias from metal1 up to metal3 at one point.
 proc stack13 {x y} {
     square via1 $x $y 0.32
@@ -251,7 +282,7 @@ proc pin {name layer x y number} {
     port make $number
 }
 
-# set the sizes
+# set the sizes, with widths per finger
 set size(N1) {sky130_fd_pr__nfet_g5v0d10v5 12 0.5 1}
 set size(P1) {sky130_fd_pr__pfet_01v8_lvt 6 1 1}
 set size(P14) {sky130_fd_pr__pfet_01v8 4 0.25 1}
@@ -282,7 +313,7 @@ set size(C1) {3.4 3.4}
 # set the channel
 set pitch 0.8
 set upper_rows 7
-set lower_rows 3
+set lower_rows 1
 
 # set the rows
 # The thick-oxide detector device stands between the pfets on either side of
@@ -332,10 +363,16 @@ foreach name $after {
 set pfet_right [expr {$left - $gap}]
 
 # place the nfet row
+# Each nfet's gate via sits under its partner's, so that a gate, and a drain
+# that the pair shares, run straight up to the partner's tracks.
 set left $detector_right
 foreach name $nfets {
-    set left [expr {max($left, $device($partner($name),left))}]
-    set left [expr {[transistor $name {*}$size($name) n $left [expr {$channel - 0.5}] 0.0] + $gap}]
+    set right [transistor $name {*}$size($name) n [list gate [lindex $device($partner($name),gate) 0]] \
+        [expr {$channel - 0.5}] 0.0]
+    if {$device($name,left) < $left} {
+        error "$name overlaps its left neighbour"
+    }
+    set left [expr {$right + $gap}]
 }
 set nfet_right [expr {$left - $gap}]
 
@@ -360,11 +397,11 @@ wire P11 g h
 
 # wire the hold timer
 tie N2 0
-wire N2 1 h
-wire N2 g n1
+wire N2 1 h p
+wire N2 g n1 p
 tie N3 0
 wire N3 1 h
-wire N3 g pd
+wire N3 g pd p
 tie P2 0
 wire P2 1 g2
 wire P2 g pd
@@ -377,14 +414,14 @@ wire C2 g h
 
 # wire the stack driver
 tie N4 0
-wire N4 1 ha
-wire N4 g h
+wire N4 1 ha p
+wire N4 g h p
 tie P4 0
 wire P4 1 ha
 wire P4 g h
 tie N5 0
-wire N5 1 g
-wire N5 g ha
+wire N5 1 g p
+wire N5 g ha p
 tie P5 0
 wire P5 1 g
 wire P5 g ha
@@ -401,11 +438,11 @@ wire P13 g g
 
 # wire the pulse gate
 tie N6 0
-wire N6 1 p0
-wire N6 g g
+wire N6 1 p0 p
+wire N6 g g p
 tie N7 0
 wire N7 1 p0
-wire N7 g pd
+wire N7 g pd p
 tie P6 0
 wire P6 1 p2
 wire P6 g pd
@@ -418,14 +455,14 @@ wire P15 0 x
 wire P15 1 x
 wire P15 g p0
 tie N8 0
-wire N8 1 p1
-wire N8 g p0
+wire N8 1 p1 p
+wire N8 g p0 p
 tie P8 0
 wire P8 1 p1
 wire P8 g p0
 tie N9 0
-wire N9 1 pulse
-wire N9 g p1
+wire N9 1 pulse p
+wire N9 g p1 p
 tie P9 0
 wire P9 1 pulse
 wire P9 g p1
@@ -474,6 +511,7 @@ foreach name $pfets {
 rect nwell 0.0 $well_bottom $well_left_end [expr {$prail + 0.4}]
 rect nwell $well_right_start $well_bottom $pfet_right [expr {$prail + 0.4}]
 
+check_stubs
 draw_wiring
 
 # label the ports
