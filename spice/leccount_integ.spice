@@ -3,11 +3,11 @@
 .subckt leccount_integ vdda vssa x pd pulse
 
 * store the charge on x
-XC1 x vssa sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ tops x up to about 110 fF with gates, junctions and wire
+XC1 x vssa sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 57 fF, just over half of x, so Q follows the capacitor more than the gates
 
 * detect the threshold
-XN1 n1 x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ thick oxide puts 0.9 V where supply and threshold shifts cancel, 6 um2 for matching
-XP1 n1 x v1 vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 2 uA at threshold at ss and -40 C, 6 um2 for matching
+XN1 n1 x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ thick oxide puts 0.9 V where supply and threshold shifts cancel, 5 um2 for matching at a third of the thin-oxide capacitance
+XP1 n1 x v1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ratio sets 0.91 to 0.93 V at the corners, short to keep its gate small on x
 XP14 v1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the low-threshold leakage in power-down, wide to keep the threshold
 
 * latch the detection
@@ -17,7 +17,7 @@ XP11 n1 h k1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * time the hold
 XN2 h n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum to keep n1 light
 XN3 h pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the stack on in power-down
-XP2 g2 pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up sets the hold time
+XP2 g2 pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up sets the hold time, low threshold to keep it short at ss and -40 C
 XP3 h n1 g2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum to keep n1 light
 XC2 vdda h vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 15 fF while h rises, sets the hold time
 
@@ -28,8 +28,8 @@ XN5 g ha vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XP5 g ha vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sharp release keeps the restore independent of the current
 
 * reset x
-XP12 s1 g vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ restores x with a time constant near 0.3 ns
-XP13 x g s1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ second in series for leakage, shared drain halves the junction on x
+XP12 s1 g vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ restores x within the 2.3 ns hold at ff and 125 C
+XP13 x g s1 vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ second in series for leakage, shared drain halves the junction on x
 
 * gate the pulse
 XN6 p0 g vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the compensation gate
@@ -38,7 +38,7 @@ XP6 p2 pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 p
 XP7 p0 g p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair balanced to the pull-down
 
 * cancel the release charge
-XP15 x p0 x vdda sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ channel charge near the stack's share into x, turns on after the stack is off
+XP15 x p0 x vdda sky130_fd_pr__pfet_01v8 w=1.6 l=1.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ channel charge near the stack's share into x, turns on after the stack is off
 
 * buffer the output
 XN8 p1 p0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
