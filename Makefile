@@ -15,7 +15,7 @@ all: build
 calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
 
-build: $(COSIM)
+build: $(COSIM) layout
 
 $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
@@ -42,7 +42,7 @@ cosim-smoke: build
 	@grep -q '^failures = 0$$' build/cosim/smoke.log || { echo "cosim smoke run failed"; exit 1; }
 
 # Run every configuration whole, and fail on the first that fails.
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -58,6 +58,20 @@ crossings: build
 		--out build/crossings/clamp > build/crossings/clamp.log 2>&1; status=$$?; cat build/crossings/clamp.log; exit $$status
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out build/crossings/integ > build/crossings/integ.log 2>&1; status=$$?; cat build/crossings/integ.log; exit $$status
+
+# Draw every block in layout/ with Magic and render a picture of each.
+.PHONY: layout
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)) $(patsubst layout/%.tcl,build/layout/%.png,$(wildcard layout/*.tcl))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
+	@grep -E '^(tracks used|wrote)' build/layout/$*.log
+
+build/layout/%.png: build/layout/%.gds scripts/layout_png.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $< $@ 600
 
 clean:
 	rm -rf build
