@@ -9,9 +9,9 @@ XIseln selb sel_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 XIselp selb sel_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a mid threshold
 
 * set the unit current
-XMBp1 nref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, long for matching
-XMBp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, long for matching
-XMBn1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, long for matching
+XMBp1 nref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+XMBp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+XMBn1 nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 XMBn2 vbp nref rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units set the beta ratio
 XMBn3 vbp nref rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units set the beta ratio
 XMBn4 vbp nref rtop vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units set the beta ratio
@@ -26,79 +26,84 @@ XMKc kick nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XMKi vbp kick kmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit the kick current
 XMKe kmid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ blocks the kick in power-down
 
-* bias the cascodes
-XMCBp vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
-XMCBn vbcn vbcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow diode lifts the cascode gate over the sinks
-XMC2p vbcn2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
-XMC2a vbcn2 vbcn2 nc2 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow diode sets the drop to the second cascode source
-XMC2b nc2 nc2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide diode near threshold
-XMPBn vbcp nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
-XMPBp vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode leaves drain room for the load
-* Add a sevenfold diode to the load cascode bias on the reference path. The load then carries one eighth of its current, and its cascodes would otherwise leave saturation.
-XMPBr vbcp vbcp pbs vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven diode units cut the bias density eight times
-XMPBs pbs selb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for a small drop
+* bias the amplifier
+XMSp vsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit
+XMSd1 vsn vsn vsd vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
+XMSd2 vsd vsn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
+XMCp vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit
+XMCd1 vbcn vbcn vcd1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ three sink units lift the fold nodes over the sinks
+XMCd2 vcd1 vbcn vcd2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ three sink units lift the fold nodes over the sinks
+XMCd3 vcd2 vbcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ three sink units lift the fold nodes over the sinks
 
 * cut the bias in power-down
 XMDbp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
 XMDbn nref pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
+XMDsn vsn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
 XMDcn vbcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
-XMDc2 vbcn2 pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
-XMDcp vbcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
 XMDg gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage off the cascode gate
+XMDs vshift pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the shield cascode off
 
 * compare sense with vd
-XMT1 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of tail
-XMT2 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units of tail
-XMIr1 foldm vd tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves give 40 um2 a side for 2.5 mV sigma
-XMIr2 foldm vd tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves give 40 um2 a side for 2.5 mV sigma
-XMIs1 foldo sense tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves give 40 um2 a side for 2.5 mV sigma
-XMIs2 foldo sense tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two halves give 40 um2 a side for 2.5 mV sigma
+XMT tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit, 100 nA a side
+XMIr1 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIr2 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIr3 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIr4 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIs1 foldo sense tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIs2 foldo sense tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIs3 foldo sense tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
+XMIs4 foldo sense tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
 
 * sink the pair currents
-XMFm1 foldm nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
-XMFm2 foldm nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
-XMFm3 foldm nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
-XMFo1 foldo nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
-XMFo2 foldo nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
-XMFo3 foldo nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, pair current plus branch
+XMFm1 foldm vsn fm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ two units in series, strong inversion
+XMFm2 fm vsn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ two units in series, strong inversion
+XMFo1 foldo vsn fo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ two units in series, strong inversion
+XMFo2 fo vsn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ two units in series, strong inversion
 
-* fold into eight units a side
-XMNm1 cm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm2 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm3 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm4 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm5 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm6 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm7 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNm8 splitm vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo1 co vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo2 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo3 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo4 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo5 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo6 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo7 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-XMNo8 splito vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of eight equal units
-
-* Stack a second cascode on the units that always reach the load. Once seven units dump to vdda the fold node has a low impedance, and one cascode alone would give little output resistance.
-XMNm9 mirror vbcn2 cm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gate-source drop keeps the output floor low
-XMNo9 gate vbcn2 co vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gate-source drop keeps the output floor low
-
-* Steer seven of the eight units of each side to vdda while sel_ref is high. The unity-gain frequency then falls eight times and no charge moves onto the gate.
-XMSmn splitm selb cm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series switch, long for low leakage
-XMSmp splitm sel_ref cm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series switch, long for low leakage
-XMSmd splitm selb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dump switch
-XMSon splito selb co vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series switch, long for low leakage
-XMSop splito sel_ref co vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series switch, long for low leakage
-XMSod splito selb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dump switch
+* fold
+XMNm mirror vbcn foldm vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for a low fold node
+XMNo gate vbcn foldo vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for a low fold node
 
 * mirror into the output
-XMLm lm mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching
-XMLo lo mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching
-XMLcm mirror vbcp lm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a small drop at the ceiling
-XMLco gate vbcp lo vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a small drop at the ceiling
+XMLm1 lm1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
+XMLm2 mirror mirror lm1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
+XMLo1 lo1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
+XMLo2 gate mirror lo1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
 
-* compensate and drive the cascode
-XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF puts the unity gain near 450 kHz with the pair gm
-XMcas x gate force vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low gate at 2 uA
+* compensate
+XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF puts the unity gain near 400 kHz
+
+* Hold the reference-path capacitor at the gate voltage while it is out, so switching it in moves no charge.
+XCr hold vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, six times the gate capacitance on the reference path
+XMRgn hold sel_ref gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+XMRgp hold selb gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+XMRhn hold selb copy vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+XMRhp hold sel_ref copy vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+
+* follow the gate onto the held capacitor
+XMHt htail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit
+XMHa hm gate htail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for a small offset
+XMHb copy copy htail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for a small offset
+XMHl1 hm hm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, small offset
+XMHl2 copy hm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, small offset
+
+* Bias the shield cascode a fixed step above the gate. Its source then sits the same step above the force line at every current.
+XMGt1 gtail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
+XMGt2 gtail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
+XMGa gm gate gtail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower input
+XMGb vshift shifted gtail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower input
+XMGl1 gm gm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower load
+XMGl2 vshift gm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower load
+XRs vshift shifted vssa sky130_fd_pr__res_high_po_0p35 l=250 $ sets the step with the unit current
+XMGs shifted nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink through the step resistor
+XCs vshift vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF holds the shield gate against the x swing
+
+* regulate the force line
+XMcas1 mid gate force vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, wide for a low gate at 2 uA
+XMcas2 mid gate force vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, wide for a low gate at 2 uA
+XMcas3 mid gate force vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, wide for a low gate at 2 uA
+XMcas4 mid gate force vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, wide for a low gate at 2 uA
+
+* shield the force line from x
+XMsh x vshift mid vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same size as the first cut keeps the load on x
 .ends leccount_clamp
