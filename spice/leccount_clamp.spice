@@ -44,6 +44,7 @@ XMDg gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 XMDs vshift pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the shield cascode off
 
 * compare sense with vd
+* The pair's well is tied to vdda. Its body effect lifts the tail clear of the fold nodes at ff and 125 C, where the low-threshold pair needs almost no source-gate voltage.
 XMT tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit, 100 nA a side
 XMIr1 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
 XMIr2 foldm vd tail vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one of four units, weak inversion
@@ -71,12 +72,12 @@ XMLo1 lo1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 
 XMLo2 gate mirror lo1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
 
 * compensate
-XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF puts the unity gain near 400 kHz
+XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, unity gain near 300 kHz on the device path
 
 * Hold the reference-path capacitor at the gate voltage while it is out, so switching it in moves no charge.
-XCr hold vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, six times the gate capacitance on the reference path
-XMRgn hold sel_ref gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
-XMRgp hold selb gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+XCr hold vssa sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, a quarter of the unity gain on the reference path
+XMRgn hold sel_ref gate vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so the capacitor reaches the gate past the unity gain
+XMRgp hold selb gate vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the capacitor reaches the gate past the unity gain
 XMRhn hold selb copy vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
 XMRhp hold sel_ref copy vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
 
