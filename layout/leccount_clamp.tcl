@@ -389,8 +389,8 @@ foreach name {MLm1 MLm2 MLo1 MLo2 DLa DLb} {
 foreach name {DTa DTb} {
     set size($name) {sky130_fd_pr__pfet_01v8 4 10 1}
 }
-set size(MRgn) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
-set size(MRgp) {sky130_fd_pr__pfet_01v8 0.42 0.5 1}
+set size(MRgn) {sky130_fd_pr__nfet_01v8 2 0.25 1}
+set size(MRgp) {sky130_fd_pr__pfet_01v8 4 0.25 1}
 set size(MRhn) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
 set size(MRhp) {sky130_fd_pr__pfet_01v8 0.42 0.5 1}
 set size(MHt) {sky130_fd_pr__nfet_01v8 1 8 1}
@@ -414,8 +414,8 @@ set size(Rb1) {4 10}
 set size(Rb2) {5 8}
 set size(Rs) {25 10}
 set size(Ck) {10 10}
-set size(Cc) {20 20}
-set size(Cr) {45 45}
+set size(Cc) {16 16}
+set size(Cr) {38 38}
 set size(Cs) {22 22}
 
 # set the rows
