@@ -5,13 +5,17 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff clean
+.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings calibrate clean
 
+# Show the channel counting at typical.
 all: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# Read a device through the two-point calibration at typical (about 10 minutes).
+calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
 
-build: $(COSIM)
+build: $(COSIM) layout
 
 $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
@@ -38,11 +42,36 @@ cosim-smoke: build
 	@grep -q '^failures = 0$$' build/cosim/smoke.log || { echo "cosim smoke run failed"; exit 1; }
 
 # Run every configuration whole, and fail on the first that fails.
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Run each block's shortest testbenches once at every crossing, outside the sign-off run.
+CROSSINGS_CONFIG := signoff/crossings/leccount_crossings.toml
+CROSSINGS := ss_cold_nominal_passives,ff_hot_low_supply,ss_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+
+crossings: build
+	mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) clamp loop --corner $(CROSSINGS) --at iin=1e-7,2e-6 --samples 0 -j 2 \
+		--out build/crossings/clamp > build/crossings/clamp.log 2>&1; status=$$?; cat build/crossings/clamp.log; exit $$status
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings/integ > build/crossings/integ.log 2>&1; status=$$?; cat build/crossings/integ.log; exit $$status
+
+# Draw every block in layout/ with Magic and render a picture of each.
+.PHONY: layout
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)) $(patsubst layout/%.tcl,build/layout/%.png,$(wildcard layout/*.tcl))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
+	@grep -E '^(tracks used|wrote)' build/layout/$*.log
+
+build/layout/%.png: build/layout/%.gds scripts/layout_png.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $< $@ 600
 
 clean:
 	rm -rf build
