@@ -19,9 +19,6 @@ Rpd pd_source pd 50
 * Without this the operating point leaves x at the detector threshold with the stack half on.
 .ic v(xchan.xcore.x)={vdd - 0.45}
 
-* Both periods enter the fit, so the reset edge needs the tight tolerance.
-.options reltol=1e-4
-
 * integration capacitor at this corner, in fF
 * The size must match XC1 in the integrator. The kit's model has no perimeter term.
 .param mim_side=5.2

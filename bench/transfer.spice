@@ -19,9 +19,6 @@ Rpd pd_source pd 50
 * Without this the operating point leaves x at the detector threshold with the stack half on.
 .ic v(xchan.xcore.x)={vdd - 0.45}
 
-* Every period enters the fit, so the reset edge needs the tight tolerance.
-.options reltol=1e-4
-
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
 
