@@ -3,7 +3,7 @@
 .subckt leccount_integ vdda vssa x pd pulse
 
 * store the charge on x
-XC1 x vssa sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 57 fF, just over half of x, so Q follows the capacitor more than the gates
+XC1 x vssa sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ 47 fF, the largest part of x once the 13 fF of drawn wiring is added
 
 * detect the threshold
 XN1 n1 x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ thick oxide puts 0.9 V where supply and threshold shifts cancel, 5 um2 for matching at a third of the thin-oxide capacitance
@@ -17,9 +17,9 @@ XP11 n1 h k1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * time the hold
 XN2 h n1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum to keep n1 light
 XN3 h pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the stack on in power-down
-XP2 g2 pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up sets the hold time, low threshold to keep it short at ss and -40 C
+XP2 g2 pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up sets the hold time, low threshold to keep it short at ss and -40 C
 XP3 h n1 g2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum to keep n1 light
-XC2 vdda h vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 15 fF while h rises, sets the hold time
+XC2 vdda h vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 fF beside the 11 fF of drawn wiring on h, sets the hold time
 
 * drive the stack
 XN4 ha h vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ taper to the stack driver
