@@ -1,12 +1,54 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of the channel was built, with its cause and the fix.
-Figures name the run that showed them. Scratch runs are block testbenches at the corner named, with
-ideal sources standing in for the neighbouring blocks; they are not part of the project.
+Each entry is a failure met while the channel was built, with its cause and the fix. Entries under
+the first cut come from the first transistor version; the others from the rework of the clamp and
+the integrator, the layout and the testbench run times. Figures name the run that showed them.
+Scratch runs are block testbenches at the corner named, with ideal sources standing in for the
+neighbouring blocks; they are not part of the project.
 
 Clamp
 -----
+
+The entries of the rework come first, then those of the first cut.
+
+Squeezed input pair at ff_hot
+   With the wells of the weak-inversion pair tied to the tail, the tail sat at 0.63 V and the fold
+   nodes at 0.61 V at ff_hot, and the drain error read +12 mV (scratch operating point, 100 nA).
+   The wells were tied to vdda, which lifts the tail to 0.82 V, and the error read +0.2 mV.
+
+Sink units without a model at ss
+   An nfet_01v8 of W=0.42 L=20 stops ngspice at ss ("Pclm is not positive"). The sink units are
+   W=0.5 L=20. The kit has no model above L=20.
+
+Gain of the low-threshold pair
+   pfet_01v8_lvt reaches a gm/Id of only about 19.6 /V at tt and 17 /V at ff_hot, even at 5 nA a
+   square, so about 20 /V is its limit. Its mismatch is about 11 mV um, against 3.8 mV um for
+   nfet_01v8, which is why the pair carries 64 um2 a side in four units.
+
+Ceiling with load cascodes
+   With strong-inversion loads, the load cascodes left an amplifier ceiling of about 1.17 V at
+   ss_cold, under the 150 mV of headroom the cascode gate needs at 2 uA. The loads are two long
+   units in series without cascodes, which gives a ceiling of 1.57 V and 480 mV of headroom at
+   ss_cold (``loop``, 2 uA).
+
+Narrow switch to the reference capacitor
+   A W=0.42 L=0.5 switch cut the held capacitor off above a few hundred kHz at ss_cold, and the
+   reference loop crossed unity a second time (41.7 deg, ``loop``). The switch is W=2 and W=4 at
+   L=0.25.
+
+Slow wake-up at ss_cold
+   With 20 by 20 um of compensation and a 45 by 45 um reference capacitor, the device path took
+   10.16 and 10.63 us to settle at ss_cold and the reference path did not settle within 50 us
+   (``wakeup``). The capacitors are 16 by 16 um and 38 by 38 um.
+
+Slew of a weak-inversion pair
+   With the pair at a gm/Id of 20 /V the slew rate is tied to the unity-gain frequency, so the
+   0.5 V/us of the plan and a weak-inversion pair cannot both hold. The device path still settles
+   within 8.6 us at every corner (``wakeup``).
+
+First cut
+~~~~~~~~~
 
 Standard-threshold load
    With W=2 L=4 standard-threshold loads the mirror node sat at 0.45 V at typical, because the loads
@@ -36,7 +78,9 @@ Drain ripple at each reset
    peak to peak in a scratch copy of the same run, so a longer device alone does not serve. Because
    the ripple reaches the 5 mV window, the last time outside it is the end of the run, and the wakeup
    and amp_startup rows miss at tt. A second cascode on a fixed bias between the regulated cascode and
-   x would shield the force line from the x swing, and is the next change to the clamp.
+   x would shield the force line from the x swing, and is the next change to the clamp. In the
+   rework a shield cascode whose gate sits about 0.25 V above the regulated gate stands between the
+   two, and the ripple reads 0.3 to 0.73 mV at every corner (``wakeup``).
 
 Offset of the divided reference mode
    Under mismatch the drain error on the reference path has a sigma of about 72 mV, from -154 to +170 mV
@@ -46,7 +90,9 @@ Offset of the divided reference mode
    of eight W=0.5 L=1 fold cascode units feeds each side of the load, and the share of the fold current
    that reaches the load then follows the threshold mismatch of single small devices. The drain_error
    row misses until the reference path lowers its unity-gain frequency another way, for example with
-   a compensation capacitor that is held at the gate voltage while it is switched out.
+   a compensation capacitor that is held at the gate voltage while it is switched out. The rework
+   keeps the whole fold current on both paths and switches a 38 by 38 um capacitor onto the gate
+   with sel_ref, held at the gate voltage by a follower while it is out.
 
 Open at the extreme corners
    In scratch runs the reference path at ff_hot reads +3.2 mV (100 nA) and +2.6 mV (2 uA). On the
@@ -97,8 +143,63 @@ Open at the extreme corners
    of 80 to 125 fC and 3 to 8 ns, although the residual there is 0.34% (``transfer``, ss_cold). In
    scratch runs the lowest x is 0.796 V at 2 uA at ss_cold.
 
+Layout
+------
+
+Charge per count of the drawn integrator
+   Extracted, Q read 116 fC at tt and 134 fC at ff_hot against 102 and 117 fC on the schematic
+   (``integ_alone`` and ``charge``), so ff_hot passed the 125 fC budget. x carries 12.6 fF of
+   wiring, about 3.4 fF of it from the MIM's own plates and most of the rest coupling inside the
+   kit's devices on x.
+
+Settling of the transfer testbench with the drawn clamp
+   With both blocks drawn, the 50 nA point read a residual of 22.8% at tt and -40 C, because 5 us of
+   settling were too short for the reference path at 50 nA. With 40 us the period moved from 1.82
+   to 2.232 us, within about 0.2% of its settled value.
+
+Track sharing in the layout scripts
+   One track level a net shorted nets whose spans overlapped, and the pfet and nfet stubs clashed.
+   Each wiring channel now has an upper half for pfets and a lower half for nfets, joined by metal4
+   risers.
+
+Via and MIM clearances
+   The via1, via2 and via3 pads had to grow for their enclosure rules, and a short stub widens to its
+   via2 pad to avoid a notch. The MIMs need 1.34 um to unrelated metal3, so their ground lines drop
+   to metal4.
+
+Tcl names in the layout scripts
+   Procedures named join and pack replaced Tcl's own commands. They were renamed.
+
 Testbenches
 -----------
+
+Drain error from the operating point
+   The drain_error row runs 270 times, and the transient over whole periods took about 47 s a run.
+   The clamp testbench now reads the drain error from an operating point of the running channel,
+   where x sits at the detector's equilibrium, in about 1 s a run. Without mismatch, with both blocks
+   drawn, the two agree within 0.01 mV at every corner and current (``clamp`` against
+   ``clamp_periods`` of ``signoff/crossings/leccount_crossings.toml``, 100 nA, 1 uA and 2 uA at tt,
+   ss_cold and ff_hot). This agreement must be checked again after any change to the clamp.
+
+Calibration from the reset edges
+   channel_cal took 2531 s at tt with three 100 us frames. It now takes its two reference periods
+   from the reset edges over whole periods while the controller blanks with the reference selected
+   (200 nA from 20 us, 2 uA from 40 us), and reads the device through the controller's count in one
+   40 us frame after the second blank. It took 591 s at tt on the first-cut blocks and read 0.71%,
+   with 383 counts in the frame.
+
+Tolerance set in each testbench
+   The global reltol of 1e-4 was replaced by one set in the testbenches whose figures rest on an
+   exact period (transfer, charge, channel_cal, clamp_periods, kick, integ_alone). At the default of
+   1e-3 the channel testbench took 300 s instead of 585 s at tt, and the resets in its frame moved
+   from 193 to 189, under a tenth of their 43-count margin to the row's bounds, with count_error 0 in
+   both. wakeup at 2 uA took 306 s, with a ripple of 9.5 mV against 8.9 mV and a reference settling
+   time of 16.8 us against 16.7 us. startup took 291 s instead of 591 s, both at the end of its run.
+   These three run at the default.
+
+Amplifier headroom
+   headroom_mv came from a second clamp in the clamp testbench, which then ran that copy in every
+   mismatch sample. It is now printed by the loop testbench, which runs without samples.
 
 Solver tolerance
    With ngspice's default reltol of 1e-3 the period at 1 uA came out 2.8% away from the line through

@@ -3,8 +3,12 @@ Design review
 
 The channel plan was reviewed before design work began. Each finding below is a failing case worked
 by hand from the plan and the kit's model cards, with its fix and the test or run that covers it.
-Findings R1 to R11 come from the first review, and C1 and C2 from a second reading of the plan. A
-test named here as pending is listed in ``signoff/pending`` until it is built.
+Findings R1 to R11 come from the first review, and C1 and C2 from a second reading of the plan.
+V1 to V9 come from a review of the first cut, whose netlists, testbenches and figures were read and
+some of whose runs were repeated. W1 to W8 come from a review of the changed clamp plan (reference
+compensation, operating points of the pair and sinks, shielding of the cascode) by a reviewer who had
+only the specification and the plan and worked the cases by hand from the kit's model cards. A test
+named here as pending is listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +99,11 @@ test named here as pending is listed in ``signoff/pending`` until it is built.
        of kind models judges schematics. Layout coupling could move the residual from 0.7% on the
        schematic to 1.4% extracted, and the row would still pass.
      - blocks
-     - These three rows run, with the same limits and corners, in analog configurations that use
-       the extracted clamp and integrator together.
-     - Pending until the clamp and integrator are drawn.
+     - The clamp and the integrator are drawn, and every testbench of the channel simulates both
+       extracted (capacitance only) through their layout keys, so these rows are judged on the
+       extracted blocks at the same limits and corners.
+     - Rows ``drain_error``, ``residual`` and ``charge_spread``; the rows ``clamp_drain_error``
+       and ``integ_residual`` of the two analog configurations.
    * - C2
      - The every-corner function row compares the frame count with the resets on x. A dead channel
        gives 0 against 0, and a controller that counts nothing gives a negative difference, and

@@ -290,9 +290,9 @@ set size(P10) {sky130_fd_pr__pfet_01v8 2 0.25 1}
 set size(P11) {sky130_fd_pr__pfet_01v8_lvt 1 0.5 1}
 set size(N2) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(N3) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
-set size(P2) {sky130_fd_pr__pfet_01v8_lvt 0.42 2 1}
+set size(P2) {sky130_fd_pr__pfet_01v8_lvt 0.42 1.5 1}
 set size(P3) {sky130_fd_pr__pfet_01v8 0.42 0.25 1}
-set size(C2) {sky130_fd_pr__pfet_01v8 2 1 1}
+set size(C2) {sky130_fd_pr__pfet_01v8 1 0.5 1}
 set size(N4) {sky130_fd_pr__nfet_01v8 0.84 0.15 1}
 set size(P4) {sky130_fd_pr__pfet_01v8 1.68 0.25 1}
 set size(N5) {sky130_fd_pr__nfet_01v8 3 0.15 1}
@@ -308,7 +308,7 @@ set size(N8) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(P8) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
 set size(N9) {sky130_fd_pr__nfet_01v8 1 0.15 1}
 set size(P9) {sky130_fd_pr__pfet_01v8 2 0.25 1}
-set size(C1) {5.2 5.2}
+set size(C1) {4.7 4.7}
 
 # set the channel
 set pitch 0.8
