@@ -131,28 +131,45 @@ proc wire {name terminal net {side ""}} {
     lappend terminals [list $net,$side $x $y]
 }
 
-# Pack the tracks of one side, each on the first free level from start.
+# Pack the tracks of one side, each on the first free level from start, after
+# the tracks that row names a level for.
 proc pack_tracks {names start step} {
-    global track
+    global track row
     set spans {}
+    set taken {}
     foreach name $names {
-        lappend spans [list $name {*}[lrange $track($name) 1 2]]
+        lassign $track($name) level low high
+        if {[info exists row($name)]} {
+            lappend taken [list $row($name) $low $high]
+            lset track($name) 0 [expr {$start + $step * $row($name)}]
+        } else {
+            lappend spans [list $name $low $high]
+        }
     }
-    set ends {}
     foreach span [lsort -real -index 1 $spans] {
         lassign $span name low high
-        set row 0
-        while {$row < [llength $ends] && [lindex $ends $row] > $low - 1.0} {
-            incr row
+        set level 0
+        while {1} {
+            set free 1
+            foreach other $taken {
+                lassign $other level2 low2 high2
+                if {$level2 == $level && $low < $high2 + 1.0 && $low2 < $high + 1.0} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr level
         }
-        if {$row == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $row $high
-        }
-        lset track($name) 0 [expr {$start + $step * $row}]
+        lappend taken [list $level $low $high]
+        lset track($name) 0 [expr {$start + $step * $level}]
     }
-    return [llength $ends]
+    set used 0
+    foreach other $taken {
+        set used [expr {max($used, [lindex $other 0] + 1)}]
+    }
+    return $used
 }
 
 # Give the pfet terminals tracks in the upper half of the channel and the nfet
@@ -218,8 +235,9 @@ proc assign_tracks {bottom top pitch} {
     return [list $used_upper $used_lower]
 }
 
-# Draw the stubs in metal2, the tracks in metal3 and the risers in metal4.
-proc draw_wiring {} {
+# Draw the stubs in metal2, the tracks in metal3, or in metal4 for the nets in
+# high, and the risers in metal4.
+proc draw_wiring {high} {
     global terminals track risers
     foreach item $terminals {
         lassign $item name x y
@@ -230,18 +248,50 @@ proc draw_wiring {} {
             [expr {$x + $half}] [expr {max($y, $level) + 0.16}]
         square metal2 $x $level 0.37
         square via2 $x $level 0.28
+        if {[lsearch $high $name] >= 0} {
+            square metal3 $x $level 0.5
+            square via3 $x $level 0.32
+        }
     }
     foreach name [array names track] {
-        lassign $track($name) level low high
-        set middle [expr {($low + $high) / 2.0}]
-        set half [expr {max(($high - $low) / 2.0 + 0.2, 0.35)}]
-        rect metal3 [expr {$middle - $half}] [expr {$level - 0.2}] [expr {$middle + $half}] [expr {$level + 0.2}]
+        lassign $track($name) level low high_x
+        set middle [expr {($low + $high_x) / 2.0}]
+        set half [expr {max(($high_x - $low) / 2.0 + 0.2, 0.35)}]
+        set layer [expr {[lsearch $high $name] >= 0 ? "metal4" : "metal3"}]
+        rect $layer [expr {$middle - $half}] [expr {$level - 0.2}] [expr {$middle + $half}] [expr {$level + 0.2}]
     }
     foreach riser $risers {
-        lassign $riser net x low high
-        rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
-        square via3 $x $low 0.32
-        square via3 $x $high 0.32
+        lassign $riser net x low high_y
+        rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high_y + 0.2}]
+        if {[lsearch $high $net,n] < 0} {
+            square via3 $x $low 0.32
+        }
+        if {[lsearch $high $net,p] < 0} {
+            square via3 $x $high_y 0.32
+        }
+    }
+}
+
+# Stop on any metal4 track that crosses a riser of another net or runs beside
+# another metal4 track.
+proc check_high {high drops} {
+    global track risers
+    foreach name $high {
+        lassign $track($name) level low high_x
+        set net [lindex [split $name ,] 0]
+        foreach riser [concat $risers $drops] {
+            lassign $riser other x bottom top
+            if {$other ne $net && $x > $low - 0.7 && $x < $high_x + 0.7 \
+                    && $level > $bottom - 0.7 && $level < $top + 0.7} {
+                error "$name crosses the riser of $other"
+            }
+        }
+        foreach second $high {
+            lassign $track($second) level2 low2 high2
+            if {$second ne $name && abs($level2 - $level) < 0.9 && $low2 < $high_x + 1.0 && $low < $high2 + 1.0} {
+                error "$name runs beside $second in metal4"
+            }
+        }
     }
 }
 
@@ -478,17 +528,25 @@ set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l 
 box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
 getcell $cell child 0 0 parent [um $cap_x] [um $cap_y]
 identify C1
+# Flipped, it takes its bottom plate's contacts on the left, clear of the
+# metal4 track of g.
+select cell C1
+sideways
+select clear
 
 # drop the top plate to x and the bottom plate to vssa in metal4
 # The vssa drop crosses the channel, so it is kept as clear of the risers as they
 # are of each other.
-set drop_x [expr {$cap_x - 0.73}]
+set drop_x [expr {$cap_x + 0.73}]
 set reach(x,p) $drop_x
 set reach(x,n) $drop_x
-set ground_x [expr {$cap_x + $plate_half - 0.25}]
+set ground_x [expr {$cap_x - $plate_half + 0.25}]
 lappend risers [list x $drop_x] [list vssa $ground_x]
 
 # assign the tracks
+# The top track takes x, so that its drop to the capacitor crosses no other, and
+# the metal4 tracks keep a track between them.
+array set row {x,p 0 g,p 1 h,p 3 n1,p 5}
 lassign [assign_tracks $channel [expr {$channel_top - 0.5}] $pitch] used_upper used_lower
 puts "tracks used: $used_upper of $upper_rows above, $used_lower of $lower_rows below"
 if {$used_upper > $upper_rows || $used_lower > $lower_rows} {
@@ -511,8 +569,11 @@ foreach name $pfets {
 rect nwell 0.0 $well_bottom $well_left_end [expr {$prail + 0.4}]
 rect nwell $well_right_start $well_bottom $pfet_right [expr {$prail + 0.4}]
 
+# lift the timing nets to metal4
+set high {g,p n1,p h,p}
 check_stubs
-draw_wiring
+check_high $high [list [list x $drop_x [lindex $track(x,p) 0] $cap_y] [list vssa $ground_x 0.0 $cap_y]]
+draw_wiring $high
 
 # label the ports
 pin vdda metal1 0.5 $prail 1
