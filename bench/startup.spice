@@ -24,8 +24,15 @@ Rpd sel_low pd 50
 Vnominal nominal 0 {iin}
 Vhigh high 0 {0.95 * vdd}
 
+* start-up branch current from a replica of its power-down switch
+* Extracted devices are renumbered and cannot be probed, so an identical switch at the same drain
+* voltage carries the branch current into Vkick.
+Bkick kick_copy 0 V = v(xchan.xcore.xclamp.kmid)
+Vkick kick_copy kick_drain 0
+XMkick kick_drain vdda 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .control
-save v(vdda) v(high) v(nominal) i(vreplica) v(xchan.xcore.xbank.d3)
+save v(vdda) v(high) v(nominal) i(vreplica) i(vkick) v(xchan.xcore.xbank.d3)
 
 * set the device gate from the replica
 op
@@ -62,7 +69,8 @@ foreach ramp 1e-6 1e-3
   if t_start gt $worst
     set worst = "$&t_start"
   end
-  let kick_end = abs(@m.xchan.xcore.xclamp.xmki.msky130_fd_pr__nfet_01v8[id]) * 1e9
+  let last_point = length(time) - 1
+  let kick_end = abs(i(vkick)[$&last_point]) * 1e9
   echo "ramp $ramp s: start-up branch current $&kick_end nA at the end"
 end
 let i_startup_na = kick_end

@@ -113,3 +113,122 @@ named here as pending is listed in ``signoff/pending`` until it is built.
        241 in the 20 us frame at 1 uA, as the Q and td budgets imply. Every error figure with a lone
        maximum is a magnitude.
      - Rows ``function`` and ``function_live`` at every corner.
+   * - V1
+     - drain_error read 173 to 225 mV over the corners (sigma 55 to 72 mV, 30 samples). In reference
+       mode one small fold cascode unit a side fed the load, so the load current followed
+       single-device mismatch.
+     - blocks
+     - The whole fold current stays on the reference path. A 38 by 38 um MIM is switched onto the
+       cascode gate with sel_ref, and a follower holds it at the gate voltage while it is out.
+     - Row ``drain_error`` (30 samples, 100 nA, 1 uA and 2 uA, three corners); row
+       ``clamp_stability`` on both paths; ``wakeup`` prints ``t_settle_ref_us``.
+   * - V9
+     - On the device path the offset sigma was 7.4 to 8.0 mV, because the pair ran at a gm/Id near
+       6 /V and the fold sinks near 10 /V with three times its current.
+     - blocks
+     - The pair is four W=8 L=2 pfet_01v8_lvt units a side in weak inversion (64 um2 a side). The
+       sinks and loads are long units in series in strong inversion. The device path was run once
+       with 30 samples at every corner (design notes).
+     - Row ``drain_error``; the device-path run in the design notes.
+   * - V2
+     - The drain rippled 8.9 to 11 mV peak to peak at every reset, so wakeup and amp_startup never
+       settled within 5 mV.
+     - blocks
+     - A shield cascode between the regulated cascode and x, with its gate about 0.25 V above the
+       regulated gate, so its source follows the force line at every current.
+     - ``wakeup`` prints ``ripple_mv``; rows ``wakeup`` and ``amp_startup``; ``transfer`` prints
+       ``x_margin_mv``.
+   * - V3
+     - Switching sel_ref moved the cascode gate by about 60 mV.
+     - minor
+     - The held capacitor moves no charge onto the gate. What is left is the follower's own
+       offset, a few millivolts.
+     - ``wakeup`` prints ``gate_step_mv`` 50 ns after a sel_ref edge, at every corner.
+   * - V4
+     - An operating point exists with x at the detector threshold and the stack half on, and a
+       gear transient stayed there with no pulse.
+     - blocks
+     - Shown unstable. From that operating point a kick of under 1 mV on x starts the pulses at
+       every corner and current.
+     - Row ``equilibrium_escape`` (``kick`` prints ``kick_pulses`` and ``kick_mv``).
+   * - V5
+     - CI cost 7.7 CPU hours, 55 min on 8 cores and about 4 hours on 2.
+     - blocks
+     - Drain error from the operating point, shorter periodic testbenches started mid-ramp,
+       calibration from reset edges, reltol 1e-4 only where a period must be exact.
+     - ``doc/run_times.rst``, from the clean-clone run.
+   * - V6
+     - ``make`` took about 55 min before a first result.
+     - minor
+     - ``make`` builds the layouts and the co-simulation image and runs the channel testbench at
+       typical. The calibration moved to ``make calibrate``.
+     - The time of ``make`` in the README.
+   * - V7
+     - At ss_cold the fit gave Q = 78.5 fC and td = 9.25 ns, and the threshold was 0.79 V at ff,
+       125 C and 1.62 V.
+     - minor
+     - The detector was resized. Q lies within 80 to 125 fC at the three corners, extracted. td at
+       ss_cold and Q at two crossings stay outside their budgets, and the reasons are recorded in
+       the design notes and in ``signoff/pending``.
+     - ``transfer`` and ``charge`` print ``q_fc`` and ``td_ns`` at every corner; ``make crossings``.
+   * - V8
+     - The MIM was about a quarter of the capacitance on x.
+     - minor
+     - The MIM was enlarged to about 40% of x extracted. It cannot grow further without pushing Q
+       at ff_hot past 125 fC, and the detector's input devices are set by their threshold spread
+       and their current at the threshold.
+     - ``charge`` prints ``cap_share_pct``.
+   * - W1
+     - ss, 1.62 V, 125 C, 2 uA. With x undershooting a 0.85 V threshold, two stacked cascodes need
+       about 0.29 V above the force line, and a fixed shield bias moves its source by about 0.1 V
+       over the current range.
+     - blocks
+     - The shield gate follows the regulated gate through a fixed step, so the middle node sits a
+       fixed step above the force line. At the lowest x the stack keeps 0.11 to 0.22 V across the
+       regulated cascode and 0.13 to 0.19 V across the shield at the three corners.
+     - ``transfer`` prints ``x_margin_mv``; ``make crossings``.
+   * - W2
+     - ss, 1.62 V, -40 C, 2 uA. Strong-inversion loads with cascodes leave a ceiling near
+       vdda - 0.44 V, at or under the cascode gate.
+     - blocks
+     - The loads have no cascodes. Headroom reads 480 mV at ss_cold at 2 uA.
+     - ``loop`` prints ``headroom_mv``.
+   * - W3
+     - Held compensation on the reference path slews at 0.025 to 0.039 V/us, so settling after
+       power-down with the reference selected could pass the 51.2 us blank at a 20 MHz clock.
+     - blocks
+     - The reference capacitor was cut to 38 by 38 um and the device-path compensation to 16 by
+       16 um. ``t_settle_ref_us`` reads at most 45.3 us (ss_cold, 100 nA), within the blank.
+     - ``wakeup`` prints ``t_settle_ref_us`` at every corner.
+   * - W4
+     - A pair at a gm/Id of 20 /V cannot slew at 0.5 V/us at a 500 kHz unity gain, so the gate
+       slew takes 3.7 to 5.7 us.
+     - minor
+     - Accepted. The device path settles within 10 us at every corner.
+     - Row ``wakeup``.
+   * - W5
+     - The offset rule lets the sinks and the loads each add the pair's own offset, which totals
+       16.7 mV against 15 mV.
+     - minor
+     - The sinks and loads are long strong-inversion units whose share stays below the pair's.
+       The total sigma reads about 2.3 mV.
+     - Row ``drain_error``.
+   * - W6
+     - ss, 1.62 V, -40 C: the tail has 0.25 to 0.33 V. ff, 1.62 V, 125 C with the pair's well on
+       the tail: the fold node has 0.05 to 0.17 V of room.
+     - minor
+     - The pair's wells are tied to vdda. The tail is a long device outside the offset rule.
+     - Row ``drain_error`` at every corner; ``make crossings``.
+   * - W7
+     - The common-gate option moves the iref pin off 0.5 V.
+     - minor
+     - Not used. The held compensation keeps the pin on the loop.
+     - Row ``drain_error`` on the pin.
+   * - W8
+     - A plain inverter's threshold moves with about half of vdda, so 0.85 to 0.95 V cannot hold
+       over 1.62 to 1.98 V, and Q at 1.62 V with a 0.95 V threshold is 73.7 fC.
+     - minor
+     - The thick-oxide pull-down keeps the threshold between 0.91 and 0.93 V at the three corners.
+       At ff, 125 C, 1.62 V it reads 0.82 V, and Q at the passive crossings leaves its budget; both
+       stay listed.
+     - ``make crossings``; ``signoff/pending``.

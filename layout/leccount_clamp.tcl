@@ -361,7 +361,7 @@ set size(MKp) {sky130_fd_pr__pfet_01v8 0.42 0.5 1}
 set size(MKc) {sky130_fd_pr__nfet_01v8 1 1 1}
 set size(MKi) {sky130_fd_pr__nfet_01v8 0.42 4 1}
 set size(MKe) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
-set size(MSp) {sky130_fd_pr__pfet_01v8 4 10 1}
+set size(MSp) {sky130_fd_pr__pfet_01v8 4 5 1}
 set size(MSd1) {sky130_fd_pr__nfet_01v8 0.5 20 1}
 set size(MSd2) {sky130_fd_pr__nfet_01v8 0.5 20 1}
 set size(MCp) {sky130_fd_pr__pfet_01v8 4 10 1}
@@ -374,6 +374,7 @@ set size(MDsn) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
 set size(MDcn) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
 set size(MDg) {sky130_fd_pr__nfet_01v8 0.42 1 1}
 set size(MDs) {sky130_fd_pr__nfet_01v8 0.42 1 1}
+set size(MDt) {sky130_fd_pr__nfet_01v8 0.42 1 1}
 set size(MT) {sky130_fd_pr__pfet_01v8 4 10 1}
 foreach name {MIr1 MIr2 MIr3 MIr4 MIs1 MIs2 MIs3 MIs4 DIa DIb} {
     set size($name) {sky130_fd_pr__pfet_01v8_lvt 8 2 1}
@@ -423,7 +424,7 @@ set size(Cs) {22 22}
 # sister sources and the load mirror each stand in common centroid between
 # dummies. The shield cascode stands apart at the end of its row, so that x
 # keeps clear of the force and sense lines.
-set rows(0,n) {Ipdn Iseln MDbn MDsn MDcn MDg MDs MKe MKi MKc MBn2 MBn3 MBn1 MBn4 MBn5 Rb1 Rb2 MGt1 MGs MGt2 MHt MCd1 MCd2 MCd3}
+set rows(0,n) {Ipdn Iseln MDbn MDsn MDcn MDg MDs MDt MKe MKi MKc MBn2 MBn3 MBn1 MBn4 MBn5 Rb1 Rb2 MGt1 MGs MGt2 MHt MCd1 MCd2 MCd3}
 set rows(0,p) {Ipdp Iselp MDbp MKp MBp1 MBp2 MRgp MRhp MHl1 MHl2 MGl1 MGl2}
 set rows(1,n) {DFa MFm1 MFo1 MSd1 MSd2 MFo2 MFm2 DFb MNm MNo}
 set rows(1,p) {DIa MIr1 MIs1 MIs2 MIr2 MIr3 MIs3 MIs4 MIr4 DIb DTa MSp MT MCp DTb}
@@ -498,6 +499,7 @@ mos MDsn vsn pd vssa
 mos MDcn vbcn pd vssa
 mos MDg gate pd vssa
 mos MDs vshift pd vssa
+mos MDt tail pd vssa
 
 # wire the reference and its kick
 mos MBp1 nref vbp vdda

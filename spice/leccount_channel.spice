@@ -13,7 +13,8 @@ Xclamp vdda vssa vd sense_in force x sel_ref pd leccount_clamp
 Xinteg vdda vssa x pd pulse leccount_integ
 
 * estimated wire loads
-* These stand for routing not drawn yet and go once the blocks are laid out.
+* These stand for the top-level wiring between the blocks, which is not drawn yet. The wiring
+* inside the drawn clamp and integrator comes from their extraction.
 Cwforce force vssa 40f  $ about 200 um of metal 2 from bank to cascode
 Cwsense sense vssa 25f  $ about 120 um of metal 2, shielded beside force
 Cwx x vssa 8f  $ short strap from cascode drain to the capacitor

@@ -27,7 +27,7 @@ XMKi vbp kick kmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 XMKe kmid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ blocks the kick in power-down
 
 * bias the amplifier
-XMSp vsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit
+XMSp vsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fifths of the unit, so the output slews at twice the pair current
 XMSd1 vsn vsn vsd vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
 XMSd2 vsd vsn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
 XMCp vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit
@@ -42,6 +42,9 @@ XMDsn vsn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMDcn vbcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch
 XMDg gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage off the cascode gate
 XMDs vshift pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the shield cascode off
+* Hold the tail low in power-down. Left floating it drifts to vdda, and on release the fold sinks
+* then take about 7 us to pull it down through the pair's strong-inversion gate capacitance.
+XMDt tail pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage off the tail
 
 * compare sense with vd
 * The pair's well is tied to vdda. Its body effect lifts the tail clear of the fold nodes at ff and 125 C, where the low-threshold pair needs almost no source-gate voltage.
