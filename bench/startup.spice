@@ -24,12 +24,14 @@ Rpd sel_low pd 50
 Vnominal nominal 0 {iin}
 Vhigh high 0 {0.95 * vdd}
 
-* start-up branch current from a replica of its power-down switch
-* Extracted devices are renumbered and cannot be probed, so an identical switch at the same drain
-* voltage carries the branch current into Vkick.
-Bkick kick_copy 0 V = v(xchan.xcore.xclamp.kmid)
-Vkick kick_copy kick_drain 0
-XMkick kick_drain vdda 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up branch current from a replica of its current-setting device
+* Extracted devices are renumbered and cannot be probed, so an identical device at the same
+* terminal voltages carries the branch current into Vkick.
+Bkick_drain kick_drain_copy 0 V = v(xchan.xcore.xclamp.vbp)
+Bkick_gate kick_gate_copy 0 V = v(xchan.xcore.xclamp.kick)
+Bkick_source kick_source_copy 0 V = v(xchan.xcore.xclamp.kmid)
+Vkick kick_drain_copy kick_drain 0
+XMkick kick_drain kick_gate_copy kick_source_copy 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 save v(vdda) v(high) v(nominal) i(vreplica) i(vkick) v(xchan.xcore.xbank.d3)

@@ -42,6 +42,16 @@ Slow wake-up at ss_cold
    10.16 and 10.63 us to settle at ss_cold and the reference path did not settle within 50 us
    (``wakeup``). The capacitors are 16 by 16 um and 38 by 38 um.
 
+Slow wake-up of the drawn clamp
+   With both blocks drawn, the device path settled in 9.9 and 10.4 us at ss_cold and 11.0 and
+   11.1 us at ff_hot (100 nA and 2 uA, ``wakeup``). At ff_hot the tail of the pair had drifted to
+   vdda in power-down, and on release the fold sinks took about 7 us to pull it down through the
+   pair's gate capacitance. A switch now holds the tail at vssa in power-down, which gave 6.2 us at
+   ff_hot and 2 uA. At ss_cold the output then slewed at about 0.1 V/us and took 11.1 us. With the
+   fold sinks at twice the pair current the device path settles in 4.6 to 9.7 us at every corner.
+   Cutting the compensation from 16 to 13 um instead gave 10.3 us at ss_cold and 100 nA and a phase
+   margin of 50.5 deg, and was not kept.
+
 Slew of a weak-inversion pair
    With the pair at a gm/Id of 20 /V the slew rate is tied to the unity-gain frequency, so the
    0.5 V/us of the plan and a weak-inversion pair cannot both hold. The device path still settles
@@ -104,6 +114,56 @@ Open at the extreme corners
 Integrator
 ----------
 
+The entries of the rework come first, then those of the first cut.
+
+Equilibrium at the threshold
+   The kick testbench lands on the operating point with x at the detector threshold (0.963, 0.963
+   and 0.971 V at tt, ss_cold and ff_hot) and shows with no kick that a gear transient stays there
+   for six periods without a pulse. A kick of 0.75 to 0.96 mV either way starts the pulses at every
+   corner and current, so the equilibrium is unstable. The slowest first pulse came 773 ns after the
+   kick (ss_cold, 100 nA, schematic).
+
+Dead time at ss_cold
+   In block runs td read 8.8 ns at ss_cold, from a slow hold timer and the load on n1. A smaller
+   first-inverter pull-up, a low-threshold hold pull-up and a narrower stack brought it to 6.9 ns on
+   the schematic. Drawn, the wiring on x, n1, h and g (12.6, 10.1, 11.3 and 16.2 fF) raised it to
+   12.0 ns. Resizing the capacitor and the hold timer for that wiring gave 9.3 ns, and carrying g, h
+   and n1 in metal4 tracks gave 9.0 ns (``charge``, ss_cold, extracted). td stays over its 8 ns
+   budget at ss_cold. Most of what is left is capacitance to the substrate and the rails inside the
+   devices and their stubs, and one net of the loop x, n1, h, g must span the whole row of the
+   block.
+
+Hold too short with a narrow stack
+   With a 4 um stack, x was 16 mV short of vdda at release at ff and 125 C. The stack went back to
+   5 um with the hold pull-up at L = 2, later 1.5 with the drawn wiring on h.
+
+Charge per count over supply and passives
+   The threshold of a plain inverter cannot stay within 0.1 V over the supply and process range near
+   0.9 V. A scan of nine pairs of the kit's devices over fourteen ratios gave at best about 0.15 V.
+   The MIM varies by 1.35 between cap high and cap low for a 5 um square (area term plus or minus 11%,
+   edge term 0.15 plus or minus 0.095 um), and the swing varies by about 1.48 between 1.62 and
+   1.98 V, so Q would vary by about 1.8 against the 1.56 that 80 to 125 fC allows. The transfer
+   testbench gave 75.2 fC at ss, -40 C, 1.62 V with cap low, and 132.3 fC at ff, 125 C, 1.98 V with
+   cap high (schematic, first resize). A larger MIM share, which the plan asks for, widens this
+   spread, because the MIM's corners move more than the gates do.
+
+Share of the capacitor on x
+   The MIM went from 3.4 to 4.7 um square and the detector's input devices shrank, so the capacitor
+   carries about half of x on the schematic and 35 to 44% extracted (``charge`` prints
+   cap_share_pct). It cannot grow further without pushing Q at ff_hot past 125 fC, and the
+   thick-oxide pull-down must stay near its size to conduct 1 uA at the threshold with a threshold
+   sigma under 5 mV.
+
+Tolerance of the period testbenches
+   At reltol 1e-3 the transfer residual read 3.57% at tt and 5.55% at ff_hot against 0.144% and
+   0.493% at 1e-4, and charge sigma/mean 1.21% against 0.556% over 10 samples. transfer, charge and
+   kick keep reltol 1e-4. Started 1 us plus 0.5 pC over the current after mid-ramp and averaged over
+   four whole periods, transfer moved by under 0.01% and Q by under 0.01 fC against the ten-period
+   version with 5 us of settling, in about half the time.
+
+First cut
+~~~~~~~~~
+
 Threshold of a plain low-threshold inverter
    For every ratio tried, the threshold of an lvt inverter moved by 0.17 to 0.2 V between ss_cold and
    ff_hot (for example 0.69, 0.78 and 0.88 V), because the supply and the PMOS threshold shifts add.
@@ -121,7 +181,7 @@ Operating point at the threshold
    0.93 V and the stack half on. A transient with gear integration stays there and gives no pulse,
    while trapezoidal integration leaves it at once. In use, x always starts from vdda in power-down.
    The testbenches that start from an operating point with current flowing set x to vdda with .ic.
-   Whether the equilibrium is unstable at every corner has not been shown yet.
+   The kick testbench of the rework shows it unstable at every corner.
 
 Unrestored swing at ss_cold
    A slowly rising stack gate let the stack fade out while the current kept drawing, which left x 18
@@ -141,7 +201,8 @@ Power-down current
 Open at the extreme corners
    At ss_cold the transfer testbench fits Q = 78.5 fC and td = 9.25 ns, both just outside their budgets
    of 80 to 125 fC and 3 to 8 ns, although the residual there is 0.34% (``transfer``, ss_cold). In
-   scratch runs the lowest x is 0.796 V at 2 uA at ss_cold.
+   scratch runs the lowest x is 0.796 V at 2 uA at ss_cold. The rework brought Q within its budget at
+   the three corners.
 
 Layout
 ------

@@ -361,7 +361,7 @@ set size(MKp) {sky130_fd_pr__pfet_01v8 0.42 0.5 1}
 set size(MKc) {sky130_fd_pr__nfet_01v8 1 1 1}
 set size(MKi) {sky130_fd_pr__nfet_01v8 0.42 4 1}
 set size(MKe) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
-set size(MSp) {sky130_fd_pr__pfet_01v8 4 5 1}
+set size(MSp) {sky130_fd_pr__pfet_01v8 4 7 1}
 set size(MSd1) {sky130_fd_pr__nfet_01v8 0.5 20 1}
 set size(MSd2) {sky130_fd_pr__nfet_01v8 0.5 20 1}
 set size(MCp) {sky130_fd_pr__pfet_01v8 4 10 1}
@@ -415,7 +415,7 @@ set size(Rb1) {4 10}
 set size(Rb2) {5 8}
 set size(Rs) {25 10}
 set size(Ck) {10 10}
-set size(Cc) {16 16}
+set size(Cc) {13 13}
 set size(Cr) {38 38}
 set size(Cs) {22 22}
 

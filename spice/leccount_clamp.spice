@@ -27,7 +27,7 @@ XMKi vbp kick kmid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 XMKe kmid pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ blocks the kick in power-down
 
 * bias the amplifier
-XMSp vsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fifths of the unit, so the output slews at twice the pair current
+XMSp vsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.4 times the pair current in the sinks, so the output slews faster while the loads keep their drop at ss, 125 C and 1.62 V
 XMSd1 vsn vsn vsd vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
 XMSd2 vsd vsn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sink unit as a diode
 XMCp vbcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of the unit
@@ -75,7 +75,7 @@ XMLo1 lo1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 
 XMLo2 gate mirror lo1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series, strong inversion
 
 * compensate
-XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, unity gain near 300 kHz on the device path
+XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pF, unity gain near 400 kHz on the device path, fast enough to wake within 10 us at ss_cold
 
 * Hold the reference-path capacitor at the gate voltage while it is out, so switching it in moves no charge.
 XCr hold vssa sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, a quarter of the unity gain on the reference path
