@@ -73,5 +73,11 @@ build/layout/%.gds: layout/%.tcl
 build/layout/%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $< $@ 600
 
+# Renew the committed layout pictures in doc/ from the layouts just built.
+.PHONY: pictures
+pictures: layout
+	cp build/layout/leccount_clamp.png doc/leccount_clamp_layout.png
+	cp build/layout/leccount_integ.png doc/leccount_integ_layout.png
+
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 leccount integrator alone: residual after the two-point fit
 .param iin=1u
-.param early=3
+.param early=100
 .options reltol=1e-4
 Vdda vdda 0 {vdd}
 Xinteg vdda 0 x pd pulse leccount_integ
@@ -10,9 +10,11 @@ Vpd pd_source 0 0
 Rpd pd_source pd 50
 
 * cascode sink on x
-* The clamp's cascode is stood for by its current behind its own output resistance
-* (about 3 V over the current for the 8/0.5 um lvt device), returning to the 0.5 V
-* force line. Below 0.6 V the sink loses compliance as the cascode leaves saturation.
+* The clamp's cascode stack is stood for by its current behind its output resistance,
+* returning to the 0.5 V force line. One 8/0.5 um lvt device has an Early voltage of
+* about 2.8 V, and the shield device on top multiplies it by its own gain of about 70
+* (gm/Id near 25 /V), so 100 V stands for the stack without the loop's own boost.
+* Below 0.6 V the sink loses compliance as the cascode leaves saturation.
 Cx x 0 13f $ cascode drain (about 5 fF) and the 8 fF strap
 Vmeter x sink 0
 Vforce force 0 0.5

@@ -40,17 +40,29 @@ Narrow switch to the reference capacitor
 Slow wake-up at ss_cold
    With 20 by 20 um of compensation and a 45 by 45 um reference capacitor, the device path took
    10.16 and 10.63 us to settle at ss_cold and the reference path did not settle within 50 us
-   (``wakeup``). The capacitors are 16 by 16 um and 38 by 38 um.
+   (``wakeup``). The capacitors went to 16 by 16 um and 38 by 38 um, and the compensation later to
+   13 by 13 um (next entry).
 
 Slow wake-up of the drawn clamp
    With both blocks drawn, the device path settled in 9.9 and 10.4 us at ss_cold and 11.0 and
    11.1 us at ff_hot (100 nA and 2 uA, ``wakeup``). At ff_hot the tail of the pair had drifted to
    vdda in power-down, and on release the fold sinks took about 7 us to pull it down through the
    pair's gate capacitance. A switch now holds the tail at vssa in power-down, which gave 6.2 us at
-   ff_hot and 2 uA. At ss_cold the output then slewed at about 0.1 V/us and took 11.1 us. With the
-   fold sinks at twice the pair current the device path settles in 4.6 to 9.7 us at every corner.
-   Cutting the compensation from 16 to 13 um instead gave 10.3 us at ss_cold and 100 nA and a phase
-   margin of 50.5 deg, and was not kept.
+   ff_hot and 2 uA. At ss_cold the output then slewed at about 0.1 V/us and took 11.1 us, and the
+   start-up from a 1 us ramp took 10.7 us. Three changes were tried, each with the compensation cut
+   from 16 to 13 or 12 um:
+
+   - Sinks at twice the pair current and 13 um: wake-up 8.2 us and start-up 9.2 us at ss_cold, but
+     at ss, 125 C and 1.62 V the drain error read -14 and -16 mV without mismatch (``make
+     crossings``), because the loads, carrying three times the pair current, pushed the mirror-side
+     fold cascode out of saturation. Raising the fold cascode bias made it -36 and -41 mV.
+   - Sinks at twice the pair current with loads twice as wide: start-up 10.3 us at ss_cold.
+   - Sinks at the pair current with 12 um: wake-up 10.4 us at ss_cold.
+
+   The sinks now carry 1.4 times the pair current with 13 um of compensation. That gave 8.6 and
+   8.9 us of wake-up and 9.3 us of start-up at ss_cold, -0.5 and -0.9 mV at ss, 125 C, 1.62 V, and a
+   phase margin of at least 49.1 deg (``wakeup``, ``startup``, ``loop`` at ss_cold and ff_hot, and
+   ``clamp`` at the crossings).
 
 Slew of a weak-inversion pair
    With the pair at a gm/Id of 20 /V the slew rate is tied to the unity-gain frequency, so the
