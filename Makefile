@@ -5,13 +5,17 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings calibrate clean
+.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate clean
 
-# Show the channel counting at typical.
+# Convert six currents through the two-point fit at typical.
 all: build
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --at temp=27
+
+# Count a frame with the controller at typical (about 6 minutes).
+count: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-# Read a device through the two-point calibration at typical (about 10 minutes).
+# Read a device through the two-point calibration at typical (about 12 minutes).
 calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
 

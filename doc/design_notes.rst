@@ -240,6 +240,14 @@ Via and MIM clearances
    via2 pad to avoid a notch. The MIMs need 1.34 um to unrelated metal3, so their ground lines drop
    to metal4.
 
+Output resistance in the integrator's alone testbench
+   integ_alone read 1.43% at ff_hot in the clean-clone run, because its sink stood for a single
+   cascode with an Early voltage of 3 V, so the current followed the 1 V swing of x by about a
+   third. The clamp has a shield cascode on top of the regulated one, whose gain of about 70 (an
+   Early voltage of 2.8 V and a gm/Id near 25 /V for the 8/0.5 um lvt device, from a DC sweep at ff
+   and 125 C) multiplies that resistance. With 100 V the testbench reads 0.23, 0.35 and 0.27% at
+   tt, ss_cold and ff_hot (``integ_alone``).
+
 Tcl names in the layout scripts
    Procedures named join and pack replaced Tcl's own commands. They were renamed.
 

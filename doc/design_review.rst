@@ -174,9 +174,9 @@ named here as pending is listed in ``signoff/pending`` until it is built.
    * - V8
      - The MIM was about a quarter of the capacitance on x.
      - minor
-     - The MIM was enlarged to about 40% of x extracted. It cannot grow further without pushing Q
-       at ff_hot past 125 fC, and the detector's input devices are set by their threshold spread
-       and their current at the threshold.
+     - The MIM was enlarged to about 40% of x extracted (39.8% at tt). It cannot grow further
+       without pushing Q at ff_hot past 125 fC, and the detector's input devices are set by their
+       threshold spread and their current at the threshold.
      - ``charge`` prints ``cap_share_pct``.
    * - W1
      - ss, 1.62 V, 125 C, 2 uA. With x undershooting a 0.85 V threshold, two stacked cascodes need
@@ -184,27 +184,30 @@ named here as pending is listed in ``signoff/pending`` until it is built.
        over the current range.
      - blocks
      - The shield gate follows the regulated gate through a fixed step, so the middle node sits a
-       fixed step above the force line. At the lowest x the stack keeps 0.11 to 0.22 V across the
-       regulated cascode and 0.13 to 0.19 V across the shield at the three corners.
+       fixed step above the force line. At the lowest x the stack kept 0.11 to 0.22 V across the
+       regulated cascode and 0.13 to 0.19 V across the shield at the three corners (schematic),
+       and x stays 314 to 379 mV above the force line extracted.
      - ``transfer`` prints ``x_margin_mv``; ``make crossings``.
    * - W2
      - ss, 1.62 V, -40 C, 2 uA. Strong-inversion loads with cascodes leave a ceiling near
        vdda - 0.44 V, at or under the cascode gate.
      - blocks
-     - The loads have no cascodes. Headroom reads 480 mV at ss_cold at 2 uA.
+     - The loads have no cascodes. Headroom reads 415 mV at ss_cold at 2 uA.
      - ``loop`` prints ``headroom_mv``.
    * - W3
      - Held compensation on the reference path slews at 0.025 to 0.039 V/us, so settling after
        power-down with the reference selected could pass the 51.2 us blank at a 20 MHz clock.
      - blocks
-     - The reference capacitor was cut to 38 by 38 um and the device-path compensation to 16 by
-       16 um. ``t_settle_ref_us`` reads at most 45.3 us (ss_cold, 100 nA), within the blank.
+     - The reference capacitor was cut to 38 by 38 um. ``t_settle_ref_us`` reads 15 to 45 us, but
+       at ss_cold and 100 nA the drain is still outside its window at the end of the 50 us run,
+       so this case stays open in ``signoff/pending``.
      - ``wakeup`` prints ``t_settle_ref_us`` at every corner.
    * - W4
      - A pair at a gm/Id of 20 /V cannot slew at 0.5 V/us at a 500 kHz unity gain, so the gate
        slew takes 3.7 to 5.7 us.
      - minor
-     - Accepted. The device path settles within 10 us at every corner.
+     - The tail is held at vssa in power-down and the fold sinks carry 1.4 times the pair
+       current, so the device path settles within 8.9 us at every corner.
      - Row ``wakeup``.
    * - W5
      - The offset rule lets the sinks and the loads each add the pair's own offset, which totals

@@ -1,60 +1,183 @@
 Run times
 =========
 
-The times below are the wall times of ``signoff sim`` runs in this repository on an 8-core machine,
-with one ngspice thread for each run and at most eight runs at once. A single run's wall time is
-close to its CPU time. ``signoff run`` runs the same testbenches, at every corner the rows name, with
-30 mismatch samples where a row asks for them.
+The table below gives the wall time of every ngspice run of the ``signoff run`` of ``.ci/run`` on a
+clean clone on 2026-12-22, summed for each testbench at each corner. Each run uses one ngspice
+thread, so its wall time is close to its CPU time, although eight ran at once on the eight cores.
+The times are to the second, from the files that signoff writes as a run starts and ends, and were
+tabulated by ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
+build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone. A row under faults
+is a planted fault's whole run, whose reruns of a row are also counted under that row's testbench
+(the compensation fault reruns ``loop`` at every corner), so those 75 s are counted twice in the
+total.
 
 .. list-table::
    :header-rows: 1
 
-   * - Testbench
-     - Run
-     - Time
-   * - clamp
-     - one run at 2 uA, tt
-     - 76 s
-   * - clamp
-     - 100 nA, 1 uA and 2 uA in turn, ff_hot
-     - 208 s
-   * - clamp
-     - 90 runs (three currents, 30 samples), ff_hot, five at once
-     - 854 s
-   * - transfer
-     - six currents, one run, tt
-     - 278 s
-   * - charge
-     - 30 samples, tt, five at once
-     - 454 s
-   * - wakeup
-     - one current, device and reference paths, tt
-     - 629 s
-   * - supply
-     - two currents, tt
-     - under 60 s
-   * - powerdown
-     - ff_hot
-     - 3 s
-   * - loop
-     - two currents, both paths, tt
-     - 10 s
-   * - startup
-     - both ramps, tt
-     - 591 s
+   * - Testbench or check
+     - Corner or fault
+     - Runs
+     - Seconds
    * - channel
-     - tt, ss_cold, ff_hot
-     - 585 s, 722 s, 598 s
+     - ff_hot
+     - 1
+     - 345
+   * - channel
+     - ss_cold
+     - 1
+     - 306
+   * - channel
+     - tt
+     - 1
+     - 314
    * - channel_cal
      - tt
-     - 2531 s
+     - 1
+     - 688
+   * - charge
+     - tt
+     - 30
+     - 618
+   * - clamp
+     - ff_hot
+     - 90
+     - 112
+   * - clamp
+     - ss_cold
+     - 90
+     - 123
+   * - clamp
+     - tt
+     - 90
+     - 129
+   * - clamp_alone
+     - ff_hot
+     - 2
+     - 2
+   * - clamp_alone
+     - ss_cold
+     - 2
+     - 2
+   * - clamp_alone
+     - tt
+     - 2
+     - 2
+   * - faults
+     - clamp_follower_tail_swap
+     - 1
+     - 3
+   * - faults
+     - compensation_cap_decimal
+     - 1
+     - 70
+   * - faults
+     - integ_detector_flavour
+     - 1
+     - 2
+   * - integ_alone
+     - ff_hot
+     - 1
+     - 5
+   * - integ_alone
+     - ss_cold
+     - 1
+     - 5
+   * - integ_alone
+     - tt
+     - 1
+     - 4
+   * - kick
+     - ff_hot
+     - 3
+     - 41
+   * - kick
+     - ss_cold
+     - 3
+     - 44
+   * - kick
+     - tt
+     - 3
+     - 39
+   * - loop
+     - ff_hot
+     - 4
+     - 222
+   * - loop
+     - ss_cold
+     - 4
+     - 152
+   * - loop
+     - tt
+     - 4
+     - 78
+   * - noise
+     - ff_hot
+     - 1
+     - 0
+   * - noise
+     - ss_cold
+     - 1
+     - 1
    * - noise
      - tt
-     - 3 s
+     - 1
+     - 1
+   * - powerdown
+     - ff_hot
+     - 1
+     - 1
+   * - startup
+     - ff_hot
+     - 1
+     - 454
+   * - startup
+     - ss_cold
+     - 1
+     - 179
+   * - startup
+     - tt
+     - 1
+     - 244
+   * - supply
+     - tt
+     - 2
+     - 40
+   * - transfer
+     - ff_hot
+     - 3
+     - 175
+   * - transfer
+     - ss_cold
+     - 3
+     - 179
+   * - transfer
+     - tt
+     - 3
+     - 172
+   * - wakeup
+     - ff_hot
+     - 2
+     - 369
+   * - wakeup
+     - ss_cold
+     - 2
+     - 248
+   * - wakeup
+     - tt
+     - 2
+     - 331
 
-Adding these up over the corners and samples that the rows ask for gives about 7.7 hours of CPU
-time. With eight runs at once the whole ``signoff run`` is bounded by the longest single run,
-channel_cal, and by the 270 clamp runs of the drain_error row. ``.ci/run`` on a clean clone took 3305 s on
-eight cores, of which the spec check took 3284 s. That is nearly twice the half hour that CI aims at,
-and on two cores the run would not finish within CI's two hours. The
-controller checks and the fit tests take under 20 s together.
+The runs add up to 5700 s, or 95 minutes of CPU, against the budget of 2 CPU hours. The longest
+single run was channel_cal at 688 s, against the 20 minutes allowed. ``.ci/run`` took 16 min 43 s
+of wall time on eight cores, with 93.5 minutes of user and 1.4 minutes of system time, against 30
+minutes. On a two-core machine the same work would take about 48 minutes of wall time plus the
+tail of its longest run, under the 75 minutes planned. DRC, LVS and extraction of both drawn blocks
+take under 20 s, and the controller checks and the fit tests under 20 s together.
+
+``make`` builds the co-simulation image and both layouts and runs the channel testbench at typical.
+On a clean clone of the same commit it took TIME_MAKE, with the machine otherwise idle.
+
+The largest savings against the first cut came from the drain error at the operating point (270
+runs of about 1 s in place of about 47 s), from channel_cal calibrating on the reset edges in its
+first blank (688 s in place of 2531 s), from the shorter transfer and charge testbenches, and from
+the default reltol in the channel, wakeup and startup testbenches, as the design notes record.

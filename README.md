@@ -25,63 +25,85 @@ reading is then I = Q / (T - td), with T the frame length over the count.
 
 ## Results
 
-Every figure below comes from the testbenches of this commit, run on the schematics with estimated
-wire loads on 2026-12-21, by `signoff sim signoff/leccount.toml BENCH --corner CORNER` or by the
-`signoff run` of `.ci/run` on a clean clone. Rows
-marked *extracted* in the specification are judged here on schematics until the clamp and the
-integrator are drawn. Mismatch rows were run without mismatch except where a sample count is given.
-`signoff run` itself prints every row at every corner, with the same benches. In `.ci/run` on a
-clean clone it ended SIGNOFF OPEN, with 8 of 18 spec items met, every other item on the pending list
-and the planted fault caught.
+The clamp and the integrator are drawn in Magic, and every testbench of the channel simulates both
+blocks extracted (capacitance only), with the bank as its schematic and the estimated loads of the
+top-level wires between the blocks. signoff marks such a figure "on the schematic" because the bank
+is not drawn. Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this
+project on 2026-12-22 (eight cores), unless a row names another run. In that run the configuration
+of the channel ended SIGNOFF OPEN, with 12 of its 19 rows met, the seven rows of the model and the
+controller on the pending list and the planted fault caught. The drawn clamp and integrator each
+ended SIGNOFF PASS in their own configurations, with DRC, LVS, their row and their planted layout
+fault.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| drain_error | abs(mean) + 3 sigma within 15 mV | 201 mV (tt), 173 mV (ss_cold), 225 mV (ff_hot) with 30 samples, sigma 55 to 72 mV; without mismatch +0.02 mV at 1 uA (tt), +3.2 mV at 100 nA (ff_hot), -0.25 mV at 2 uA (ss_cold) | clamp, three corners with and without mismatch | missed: offset of the divided reference mode |
-| residual | at most 1% | 0.14% (tt), 0.34% (ss_cold), 0.44% (ff_hot) | transfer, three corners | met on the schematic |
-| charge_spread | sigma/mean at most 2% | 0.58% (Q from 97.5 to 100.4 fC) | charge, tt, 30 samples | met on the schematic |
-| wakeup | at most 10 us | 19.7 us (100 nA) and 20.0 us (2 uA), the end of the 20 us run; drain ripple 8.9 mV peak to peak (tt), up to 11 mV (ff_hot) | wakeup, three corners | missed: drain ripple at each reset |
-| active_current | at most 80 uA | 18.6 uA at 100 nA, 24.9 uA at 2 uA | supply, tt | met |
-| powerdown_current | at most 1 uA | 0.153 uA | powerdown, ff_hot | met |
-| model_accuracy | at most 2% | not built | model | pending |
-| model_agreement | at most 2% | not built | model | pending |
-| function_typical | at most 2% | 0.52% for device 3 at 1.000 uA, read through Q = 98.7 fC and td = 5.0 ns fitted from frames at 200 nA and 2 uA | channel_cal, tt | met on the schematic |
-| function | at most 1 count | 0 counts (tt, ss_cold, ff_hot) | channel, three corners | met |
-| function_live | 150 to 241 resets | 193 (tt), 228 (ss_cold), 157 (ff_hot) | channel, three corners | met |
-| clamp_stability | at least 45 deg | 74.1 deg (tt), 78.0 deg (ss_cold), 68.5 deg (ff_hot) | loop, three corners | met |
-| amp_startup | at most 10 us | 65 us after vdda reaches 95% of the 1 ms ramp, the end of the run (tt); 4.2 us (ss_cold) | startup, tt and ss_cold | missed: drain ripple at each reset |
-| ctrl_bench, ctrl_reset | 0 | not built around the model | ctrl | pending |
-| flow_setup, flow_hold, flow_routed | 0 or more slack, 0 violations | not run | flow | pending |
-| residual_50n (stretch) | at most 1% | 0.13% (-40 C) and 0.28% (85 C) at tt, worst 0.35% (ss_cold process at 85 C) | transfer, three corners at -40 C and 85 C | met |
-| input_noise (stretch) | at most 0.5 pA/rtHz | 0.155 (tt), 0.136 (ss_cold), 0.170 (ff_hot) pA/rtHz, estimated from .noise | noise, three corners | met |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| drain_error | abs(mean) + 3 sigma within 15 mV | 7.8 (tt), 8.7 (ss_cold), 7.2 (ff_hot) mV, 30 samples at 100 nA, 1 uA and 2 uA on the reference path; sigma 2.6 to 2.8 mV | met, extracted |
+| residual | at most 1% | 0.20% (tt), 0.37% (ss_cold), 0.83% (ff_hot) | met, extracted |
+| charge_spread | sigma/mean at most 2% | 1.36% (Q 105.4 fC mean, 30 samples) | met, extracted |
+| wakeup | at most 10 us | 6.7 / 7.0 (tt), 8.6 / 8.9 (ss_cold), 4.4 / 5.1 (ff_hot) us at 100 nA / 2 uA | met |
+| active_current | at most 80 uA | 17.0 uA at 100 nA, 23.2 uA at 2 uA | met |
+| powerdown_current | at most 1 uA | 0.164 uA | met |
+| model_accuracy, model_agreement | at most 2% | not built | pending |
+| function_typical | at most 2% | 0.36% for device 3 at 1 uA, through Q = 105.3 fC and td = 4.5 ns fitted from the reset edges at 200 nA and 2 uA | met |
+| function | at most 1 count | 0 counts at every corner | met |
+| function_live | 150 to 241 resets | 180 (tt), 201 (ss_cold), 167 (ff_hot) | met |
+| equilibrium_escape | at least 4 pulses | 6 at every corner and current, after kicks of 0.83 to 0.89 mV | met |
+| clamp_stability | at least 45 deg | 53.6 (tt), 58.3 (ss_cold), 49.1 (ff_hot) deg, worst of both paths | met |
+| amp_startup | at most 10 us | 7.1 (tt), 9.3 (ss_cold), 5.3 (ff_hot) us | met |
+| ctrl_bench, ctrl_reset | 0 | not built around the model | pending |
+| flow_setup, flow_hold, flow_routed | 0 or more slack, 0 violations | not run | pending |
+| clamp_drain_error (clamp alone) | within 15 mV | -0.03 / -0.12 (tt), -0.34 / -0.45 (ss_cold), 0.34 / 0.19 (ff_hot) mV at 100 nA / 2 uA, without mismatch | met, extracted |
+| integ_residual (integrator alone) | at most 1% | 0.23% (tt), 0.35% (ss_cold), 0.27% (ff_hot) | met, extracted |
+| residual_50n (stretch) | at most 1% | 0.14% to 0.56%, but 1.17% at ff_hot and 85 C | missed (stretch) |
+| input_noise (stretch) | at most 0.5 pA/rtHz | 0.0055 (tt), 0.0053 (ss_cold), 0.015 (ff_hot) pA/rtHz, estimated from .noise | met |
 
-The printed-only figures at tt are headroom_mv 567 mV at 1 uA (clamp), x_margin_mv 369 mV (transfer, 300 mV at ss_cold),
-q_fc 98.8 fC and td_ns 5.0 ns (charge), x_release_mv -31 mV, meaning x stands 31 mV above vdda as the
-stack gate starts to rise (charge), t_settle_ref_us 12.9 us at 100 nA and 16.7 us at 2 uA (wakeup) and i_startup_na 3e-5 nA
-(startup). The open rows and their reasons are listed in `signoff/pending`.
+The figures of the two blocks alone come from their own configurations in the same run. Printed
+figures of that run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| q_fc, td_ns (transfer) | 105.7 fC, 4.3 ns | 89.7 fC, 9.1 ns | 120.2 fC, 4.0 ns |
+| x_margin_mv (transfer) | 378 | 314 | 379 |
+| headroom_mv at 2 uA (loop) | 630 | 415 | 826 |
+| ripple_mv, 100 nA / 2 uA (wakeup) | 0.52 / 0.59 | 0.39 / 0.68 | 0.75 / 0.71 |
+| gate_step_mv, 100 nA / 2 uA (wakeup) | 3.1 / 7.2 | -0.4 / 6.5 | 5.3 / 5.4 |
+| t_settle_ref_us, 100 nA / 2 uA (wakeup) | 22.7 / 26.5 | 50 (end of run) / 45.1 | 15.6 / 15.2 |
+| i_startup_na (startup) | 1.0 | 0.0004 | 0.41 |
+
+On the device path, 30 samples of `clamp_device` (make target outside CI, 1 uA) give abs(mean) +
+3 sigma of 8.7 (tt), 10.0 (ss_cold) and 7.7 mV (ff_hot). The crossings of the specification's
+ranges are run once by `make crossings` and recorded in the design notes. The open items, each with
+its reason and best figure, are listed in `signoff/pending`.
 
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim and its Icarus back end,
-Icarus Verilog, Tcl 8.6 and `signoff`, the sign-off tool of this workplace. Only a run whose last
-line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list in `signoff/pending`.
+Icarus Verilog, Tcl 8.6, Magic, Netgen and KLayout with its Python module, and `signoff`, the
+sign-off tool of this workplace, which runs DRC, LVS, extraction and every testbench. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list in `signoff/pending`.
 
 ```
-make        # build the controller image, then run the channel at typical and print its results
-make test   # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
+make            # build the controller image and the layouts, then run the channel at typical
+make calibrate  # read a device through the two-point calibration at typical (about 10 minutes)
+make crossings  # run the short testbenches once at every crossing of the ranges
+make test       # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
 ```
 
-`make` runs the channel and channel_cal testbenches, which take about 10 and 45 minutes of one core.
-The run times of every testbench are listed in the run-time notes in doc/.
+`make` takes about TIME_MAKE on one core, most of it in the channel testbench. `.ci/run` took
+TIME_CI on eight cores on a clean clone. The run times of every testbench are listed in the run-time
+notes in doc/. The layout pictures in doc/ are written by `make pictures` (scripts/layout_png.py,
+with KLayout's Python module).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | the bank, clamp and integrator subcircuits and the analog top |
+| layout/ | the Magic scripts that draw the clamp and the integrator |
 | rtl/ | the conversion controller |
 | bench/ | the ngspice testbenches and the controller's co-simulation wrapper |
-| scripts/ | the two-point fit |
+| scripts/ | the two-point fit, the layout pictures and the run-time table |
 | tests/ | the fit's tests, with their cases in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the configuration of the crossings and the device-path runs, outside CI |
 | doc/ | the design review table and the design notes |
