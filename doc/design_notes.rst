@@ -54,8 +54,9 @@ Slow wake-up of the drawn clamp
 
    - Sinks at twice the pair current and 13 um: wake-up 8.2 us and start-up 9.2 us at ss_cold, but
      at ss, 125 C and 1.62 V the drain error read -14 and -16 mV without mismatch (``make
-     crossings``), because the loads, carrying three times the pair current, pushed the mirror-side
-     fold cascode out of saturation. Raising the fold cascode bias made it -36 and -41 mV.
+     crossings``). The loads then carry three times the pair current, and the fold cascode on the
+     mirror side is the likely device to leave saturation, since raising its bias made the error
+     -36 and -41 mV. The residual at ff, 125 C, 1.98 V with res and cap high read 3.87%.
    - Sinks at twice the pair current with loads twice as wide: start-up 10.3 us at ss_cold.
    - Sinks at the pair current with 12 um: wake-up 10.4 us at ss_cold.
 
@@ -216,6 +217,59 @@ Open at the extreme corners
    scratch runs the lowest x is 0.796 V at 2 uA at ss_cold. The rework brought Q within its budget at
    the three corners.
 
+Crossings
+---------
+
+``make crossings`` runs clamp, loop, transfer and powerdown once at each crossing of the ranges,
+with both blocks drawn. The table gives the run on the final design (schematic bank, extracted clamp
+and integrator, without mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - verr_mv, 100 nA / 2 uA
+     - pm_deg
+     - residual_pct
+     - Q, td
+     - ipd_ua
+   * - ss, -40 C, 1.62 V, nominal passives
+     - -0.38 / -0.50
+     - 56.1
+     - 0.32
+     - 84.3 fC, 9.0 ns
+     - 0.0002
+   * - ff, 125 C, 1.62 V
+     - 0.09 / -0.17
+     - 52.4
+     - 0.94
+     - 95.8 fC, 4.9 ns
+     - 0.097
+   * - ss, 125 C, 1.62 V
+     - -0.48 / -0.87
+     - 51.4
+     - 0.77
+     - 92.6 fC, 6.7 ns
+     - 0.007
+   * - ss, -40 C, 1.62 V, res and cap low
+     - -0.45 / -0.61
+     - 53.6
+     - 0.42
+     - 79.5 fC, 8.9 ns
+     - 0.0002
+   * - ff, 125 C, 1.98 V, res and cap high
+     - 0.43 / 0.31
+     - 54.6
+     - 0.83
+     - 134.0 fC, 4.0 ns
+     - 0.164
+
+Every row holds at every crossing. Q leaves its 80 to 125 fC budget at the two passive crossings,
+and td its 3 to 8 ns at the cold ones, which ``signoff/pending`` lists. An earlier version of the
+clamp, with the fold sinks at twice the pair current, read -14 and -16 mV at ss, 125 C, 1.62 V and a
+residual of 3.87% at ff, 125 C, 1.98 V with res and cap high (Slow wake-up of the drawn clamp). No
+case needed its own row in the sign-off configuration.
+
 Layout
 ------
 
@@ -277,6 +331,11 @@ Tolerance set in each testbench
    both. wakeup at 2 uA took 306 s, with a ripple of 9.5 mV against 8.9 mV and a reference settling
    time of 16.8 us against 16.7 us. startup took 291 s instead of 591 s, both at the end of its run.
    These three run at the default.
+
+First result of make
+   With the channel testbench at typical, ``make`` took 6 min 16 s on a clean clone, over its 5
+   minutes, although the same testbench took 314 s within the sign-off run. ``make`` now runs the
+   transfer testbench at typical, which converts six currents through the two-point fit in 62 s.
 
 Amplifier headroom
    headroom_mv came from a second clamp in the clamp testbench, which then ran that copy in every

@@ -160,8 +160,9 @@ named here as pending is listed in ``signoff/pending`` until it is built.
    * - V6
      - ``make`` took about 55 min before a first result.
      - minor
-     - ``make`` builds the layouts and the co-simulation image and runs the channel testbench at
-       typical. The calibration moved to ``make calibrate``.
+     - ``make`` builds the layouts and the co-simulation image and runs the transfer testbench at
+       typical, in 62 s on a clean clone. The channel testbench (6 min 16 s) moved to ``make count``
+       and the calibration to ``make calibrate``.
      - The time of ``make`` in the README.
    * - V7
      - At ss_cold the fit gave Q = 78.5 fC and td = 9.25 ns, and the threshold was 0.79 V at ff,

@@ -174,8 +174,10 @@ minutes. On a two-core machine the same work would take about 48 minutes of wall
 tail of its longest run, under the 75 minutes planned. DRC, LVS and extraction of both drawn blocks
 take under 20 s, and the controller checks and the fit tests under 20 s together.
 
-``make`` builds the co-simulation image and both layouts and runs the channel testbench at typical.
-On a clean clone of the same commit it took TIME_MAKE, with the machine otherwise idle.
+``make`` builds the co-simulation image and both layouts and runs the transfer testbench at typical
+(six currents through the two-point fit). On a clean clone it took 62 s. It ran the channel
+testbench with the controller at first, which took 6 min 16 s on a clean clone with the machine
+otherwise idle, over the 5 minutes allowed, so that testbench moved to ``make count``.
 
 The largest savings against the first cut came from the drain error at the operating point (270
 runs of about 1 s in place of about 47 s), from channel_cal calibrating on the reset edges in its

@@ -84,14 +84,15 @@ whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed is on the pending list in `signoff/pending`.
 
 ```
-make            # build the controller image and the layouts, then run the channel at typical
-make calibrate  # read a device through the two-point calibration at typical (about 10 minutes)
+make            # build the controller image and the layouts, then convert six currents at typical
+make count      # count a frame with the controller in the channel at typical (about 6 minutes)
+make calibrate  # read a device through the two-point calibration at typical (about 12 minutes)
 make crossings  # run the short testbenches once at every crossing of the ranges
 make test       # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
 ```
 
-`make` takes about TIME_MAKE on one core, most of it in the channel testbench. `.ci/run` took
-TIME_CI on eight cores on a clean clone. The run times of every testbench are listed in the run-time
+`make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 16 min
+43 s on eight cores on a clean clone, with 95 minutes of CPU. The run times of every testbench are listed in the run-time
 notes in doc/. The layout pictures in doc/ are written by `make pictures` (scripts/layout_png.py,
 with KLayout's Python module).
 
