@@ -8,7 +8,7 @@ The times are to the second, from the files that signoff writes as a run starts 
 tabulated by ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
 build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone. A row under faults
 is a planted fault's whole run, whose reruns of a row are also counted under that row's testbench
-(the compensation fault reruns ``loop`` at every corner), so those 75 s are counted twice in the
+(the compensation fault reruns ``loop`` at every corner), so those 68 s are counted twice in the
 total.
 
 .. list-table::
@@ -21,35 +21,35 @@ total.
    * - channel
      - ff_hot
      - 1
-     - 345
+     - 308
    * - channel
      - ss_cold
      - 1
-     - 306
+     - 287
    * - channel
      - tt
      - 1
-     - 314
+     - 286
    * - channel_cal
      - tt
      - 1
-     - 688
+     - 634
    * - charge
      - tt
      - 30
-     - 618
+     - 550
    * - clamp
      - ff_hot
      - 90
-     - 112
+     - 93
    * - clamp
      - ss_cold
      - 90
-     - 123
+     - 103
    * - clamp
      - tt
      - 90
-     - 129
+     - 101
    * - clamp_alone
      - ff_hot
      - 2
@@ -69,7 +69,7 @@ total.
    * - faults
      - compensation_cap_decimal
      - 1
-     - 70
+     - 68
    * - faults
      - integ_detector_flavour
      - 1
@@ -77,51 +77,51 @@ total.
    * - integ_alone
      - ff_hot
      - 1
-     - 5
+     - 6
    * - integ_alone
      - ss_cold
      - 1
-     - 5
+     - 7
    * - integ_alone
      - tt
      - 1
-     - 4
+     - 5
    * - kick
      - ff_hot
-     - 3
-     - 41
-   * - kick
-     - ss_cold
      - 3
      - 44
    * - kick
+     - ss_cold
+     - 3
+     - 41
+   * - kick
      - tt
      - 3
-     - 39
+     - 40
    * - loop
      - ff_hot
      - 4
-     - 222
+     - 218
    * - loop
      - ss_cold
      - 4
-     - 152
+     - 153
    * - loop
      - tt
      - 4
-     - 78
+     - 71
    * - noise
      - ff_hot
+     - 1
+     - 1
+   * - noise
+     - ss_cold
+     - 1
+     - 1
+   * - noise
+     - tt
      - 1
      - 0
-   * - noise
-     - ss_cold
-     - 1
-     - 1
-   * - noise
-     - tt
-     - 1
-     - 1
    * - powerdown
      - ff_hot
      - 1
@@ -129,7 +129,7 @@ total.
    * - startup
      - ff_hot
      - 1
-     - 454
+     - 471
    * - startup
      - ss_cold
      - 1
@@ -137,40 +137,40 @@ total.
    * - startup
      - tt
      - 1
-     - 244
+     - 240
    * - supply
      - tt
      - 2
-     - 40
+     - 46
    * - transfer
      - ff_hot
      - 3
-     - 175
+     - 177
    * - transfer
      - ss_cold
      - 3
-     - 179
+     - 184
    * - transfer
      - tt
      - 3
-     - 172
+     - 180
    * - wakeup
      - ff_hot
      - 2
-     - 369
+     - 338
    * - wakeup
      - ss_cold
      - 2
-     - 248
+     - 237
    * - wakeup
      - tt
      - 2
-     - 331
+     - 298
 
-The runs add up to 5700 s, or 95 minutes of CPU, against the budget of 2 CPU hours. The longest
-single run was channel_cal at 688 s, against the 20 minutes allowed. ``.ci/run`` took 16 min 43 s
-of wall time on eight cores, with 93.5 minutes of user and 1.4 minutes of system time, against 30
-minutes. On a two-core machine the same work would take about 48 minutes of wall time plus the
+The runs add up to 5379 s, or 90 minutes of CPU, against the budget of 2 CPU hours. The longest
+single run was channel_cal at 634 s, against the 20 minutes allowed. ``.ci/run`` took 16 min 10 s
+of wall time on eight cores, with 88.1 minutes of user and 1.2 minutes of system time, against 30
+minutes. On a two-core machine the same work would take about 45 minutes of wall time plus the
 tail of its longest run, under the 75 minutes planned. DRC, LVS and extraction of both drawn blocks
 take under 20 s, and the controller checks and the fit tests under 20 s together.
 
@@ -181,5 +181,5 @@ otherwise idle, over the 5 minutes allowed, so that testbench moved to ``make co
 
 The largest savings against the first cut came from the drain error at the operating point (270
 runs of about 1 s in place of about 47 s), from channel_cal calibrating on the reset edges in its
-first blank (688 s in place of 2531 s), from the shorter transfer and charge testbenches, and from
+first blank (634 s in place of 2531 s), from the shorter transfer and charge testbenches, and from
 the default reltol in the channel, wakeup and startup testbenches, as the design notes record.

@@ -92,7 +92,7 @@ make test       # run the fit's tests and the controller checks, then signoff ru
 ```
 
 `make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 16 min
-43 s on eight cores on a clean clone, with 95 minutes of CPU. The run times of every testbench are listed in the run-time
+10 s on eight cores on a clean clone, with 89 minutes of CPU. The run times of every testbench are listed in the run-time
 notes in doc/. The layout pictures in doc/ are written by `make pictures` (scripts/layout_png.py,
 with KLayout's Python module).
 
