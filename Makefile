@@ -46,7 +46,7 @@ cosim-smoke: build
 	@grep -q '^failures = 0$$' build/cosim/smoke.log || { echo "cosim smoke run failed"; exit 1; }
 
 # Run every configuration whole, and fail on the first that fails.
-signoff: build layout
+signoff: build
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -8,7 +8,7 @@ The times are to the second, from the files that signoff writes as a run starts 
 tabulated by ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
 build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone. A row under faults
 is a planted fault's whole run, whose reruns of a row are also counted under that row's testbench
-(the compensation fault reruns ``loop`` at every corner), so those 68 s are counted twice in the
+(the compensation fault reruns ``loop`` at every corner), so those 49 s are counted twice in the
 total.
 
 .. list-table::
@@ -21,95 +21,95 @@ total.
    * - channel
      - ff_hot
      - 1
-     - 308
+     - 367
    * - channel
      - ss_cold
      - 1
-     - 287
+     - 279
    * - channel
      - tt
      - 1
-     - 286
+     - 297
    * - channel_cal
      - tt
      - 1
-     - 634
+     - 615
    * - charge
      - tt
      - 30
-     - 550
+     - 597
    * - clamp
      - ff_hot
      - 90
-     - 93
+     - 92
    * - clamp
      - ss_cold
      - 90
-     - 103
+     - 118
    * - clamp
      - tt
      - 90
-     - 101
+     - 121
    * - clamp_alone
      - ff_hot
      - 2
-     - 2
+     - 0
    * - clamp_alone
      - ss_cold
      - 2
-     - 2
+     - 0
    * - clamp_alone
      - tt
      - 2
-     - 2
+     - 0
    * - faults
      - clamp_follower_tail_swap
      - 1
-     - 3
+     - 2
    * - faults
      - compensation_cap_decimal
      - 1
-     - 68
+     - 49
    * - faults
      - integ_detector_flavour
      - 1
-     - 2
+     - 1
    * - integ_alone
      - ff_hot
      - 1
-     - 6
+     - 4
    * - integ_alone
      - ss_cold
      - 1
-     - 7
+     - 4
    * - integ_alone
      - tt
      - 1
-     - 5
+     - 4
    * - kick
      - ff_hot
      - 3
-     - 44
+     - 35
    * - kick
      - ss_cold
      - 3
-     - 41
+     - 38
    * - kick
      - tt
      - 3
-     - 40
+     - 36
    * - loop
      - ff_hot
      - 4
-     - 218
+     - 199
    * - loop
      - ss_cold
      - 4
-     - 153
+     - 144
    * - loop
      - tt
      - 4
-     - 71
+     - 67
    * - noise
      - ff_hot
      - 1
@@ -121,7 +121,7 @@ total.
    * - noise
      - tt
      - 1
-     - 0
+     - 1
    * - powerdown
      - ff_hot
      - 1
@@ -129,47 +129,47 @@ total.
    * - startup
      - ff_hot
      - 1
-     - 471
+     - 430
    * - startup
      - ss_cold
      - 1
-     - 179
+     - 168
    * - startup
      - tt
      - 1
-     - 240
+     - 246
    * - supply
      - tt
      - 2
-     - 46
+     - 49
    * - transfer
      - ff_hot
      - 3
-     - 177
+     - 165
    * - transfer
      - ss_cold
      - 3
-     - 184
+     - 165
    * - transfer
      - tt
      - 3
-     - 180
+     - 156
    * - wakeup
      - ff_hot
+     - 2
+     - 372
+   * - wakeup
+     - ss_cold
+     - 2
+     - 267
+   * - wakeup
+     - tt
      - 2
      - 338
-   * - wakeup
-     - ss_cold
-     - 2
-     - 237
-   * - wakeup
-     - tt
-     - 2
-     - 298
 
-The runs add up to 5379 s, or 90 minutes of CPU, against the budget of 2 CPU hours. The longest
-single run was channel_cal at 634 s, against the 20 minutes allowed. ``.ci/run`` took 16 min 10 s
-of wall time on eight cores, with 88.1 minutes of user and 1.2 minutes of system time, against 30
+The runs add up to 5429 s, or 90 minutes of CPU, against the budget of 2 CPU hours. The longest
+single run was channel_cal at 615 s, against the 20 minutes allowed. ``.ci/run`` took 15 min 45 s
+of wall time on eight cores, with 89.4 minutes of user and 1.3 minutes of system time, against 30
 minutes. On a two-core machine the same work would take about 45 minutes of wall time plus the
 tail of its longest run, under the 75 minutes planned. DRC, LVS and extraction of both drawn blocks
 take under 20 s, and the controller checks and the fit tests under 20 s together.
@@ -181,5 +181,5 @@ otherwise idle, over the 5 minutes allowed, so that testbench moved to ``make co
 
 The largest savings against the first cut came from the drain error at the operating point (270
 runs of about 1 s in place of about 47 s), from channel_cal calibrating on the reset edges in its
-first blank (634 s in place of 2531 s), from the shorter transfer and charge testbenches, and from
+first blank (615 s in place of 2531 s), from the shorter transfer and charge testbenches, and from
 the default reltol in the channel, wakeup and startup testbenches, as the design notes record.

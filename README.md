@@ -91,8 +91,8 @@ make crossings  # run the short testbenches once at every crossing of the ranges
 make test       # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
 ```
 
-`make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 16 min
-10 s on eight cores on a clean clone, with 89 minutes of CPU. The run times of every testbench are listed in the run-time
+`make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 15 min
+45 s on eight cores on a clean clone, with 91 minutes of CPU. The run times of every testbench are listed in the run-time
 notes in doc/. The layout pictures in doc/ are written by `make pictures` (scripts/layout_png.py,
 with KLayout's Python module).
 
