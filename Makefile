@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate clean
+.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate model clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -18,6 +18,10 @@ count: build
 # Read a device through the two-point calibration at typical (about 12 minutes).
 calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
+
+# Fit the channel model at typical and read eight currents through it (about 2 minutes).
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 build: $(COSIM) layout
 

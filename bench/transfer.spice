@@ -21,10 +21,13 @@ Rpd pd_source pd 50
 
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
+Vupper upper 0 {vdd - 0.2}
+Vlower lower 0 {vdd - 0.5}
 
 .control
-save v(pulse) v(mid) v(xchan.xcore.x) v(xchan.xcore.force) i(viref)
+save v(pulse) v(mid) v(upper) v(lower) v(vd) v(iref) v(xchan.xcore.x) v(xchan.xcore.force) i(viref)
 echo "# role current_a period_s" > periods.txt
+echo "# current_a period_s ramp_s drain_error_v pulse_s" > ramps.txt
 let worst_margin = 10
 set worst_margin = "$&worst_margin"
 
@@ -54,6 +57,16 @@ foreach current 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6
   let headroom = v(xchan.xcore.x) - v(xchan.xcore.force)
   meas tran margin min headroom from=$&t_first to=$&t_last
   let mean_period = (t_last - t_first) / $periods
+
+  * ramp, pulse and drain for the channel model
+  meas tran t_upper when v(xchan.xcore.x)=v(upper) fall=1 td=$&t_first
+  meas tran t_lower when v(xchan.xcore.x)=v(lower) fall=1 td=$&t_upper
+  meas tran t_fall when v(pulse)=v(mid) fall=1 td=$&t_first
+  meas tran drain avg v(iref) from=$&t_first to=$&t_last
+  let ramp = t_lower - t_upper
+  let drain_error = drain - v(vd)[0]
+  let pulse_width = t_fall - t_first
+  echo "$&i_mean $&mean_period $&ramp $&drain_error $&pulse_width" >> ramps.txt
   let nominal = $current
   let role_is_ref = (nominal eq 2e-7) or (nominal eq 2e-6)
   if role_is_ref
