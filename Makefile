@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate clean
+.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate flow clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -18,6 +18,10 @@ count: build
 # Read a device through the two-point calibration at typical (about 12 minutes).
 calibrate: build
 	$(SIGNOFF) sim $(CONFIG) channel_cal --corner tt
+
+# Take the controller through the stock OpenROAD flow and time it at both corners.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 build: $(COSIM) layout
 

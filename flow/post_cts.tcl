@@ -1,0 +1,7 @@
+# Repair after the clock tree
+
+# Read the constraints again so that the port delays count from the built tree
+set ::clock_tree_built 1
+read_sdc $::env(LECCOUNT_SDC)
+repair_timing_helper
+detailed_placement

@@ -103,6 +103,7 @@ with KLayout's Python module).
 | spice/ | the bank, clamp and integrator subcircuits and the analog top |
 | layout/ | the Magic scripts that draw the clamp and the integrator |
 | rtl/ | the conversion controller |
+| flow/ | the controller's set-up for the stock OpenROAD flow on sky130hd, its constraints and its timing script |
 | bench/ | the ngspice testbenches and the controller's co-simulation wrapper |
 | scripts/ | the two-point fit, the layout pictures and the run-time table |
 | tests/ | the fit's tests, with their cases in tests/cases/ |
