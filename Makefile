@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate flow clean
+.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate flow clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -29,10 +29,13 @@ $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test ctrl-check cosim-smoke signoff
+test: build fit-test measure-test ctrl-check cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
+
+measure-test:
+	tclsh tests/measure_test.tcl
 
 # Run the controller's self-check in Icarus.
 ctrl-check:
