@@ -10,6 +10,8 @@ LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export VERILOG_FILES = $(abspath $(LECCOUNT_FLOW)/../rtl/leccount_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(LECCOUNT_FLOW)/leccount_ctrl.sdc
+# Keep the SDC's path under a name of our own, because the flow unsets
+# SDC_FILE before the script that runs after the clock tree
 export LECCOUNT_SDC = $(SDC_FILE)
 
 # Give ABC the clk period, since the flow reads the SDC's nanoseconds as picoseconds
