@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test ctrl-check cosim-smoke signoff crossings count calibrate model clean
+.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -23,16 +23,23 @@ calibrate: build
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
+# Take the controller through the stock OpenROAD flow and time it at both corners.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
 build: $(COSIM) layout
 
 $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test ctrl-check cosim-smoke signoff
+test: build fit-test measure-test ctrl-check cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
+
+measure-test:
+	tclsh tests/measure_test.tcl
 
 # Run the controller's self-check in Icarus.
 ctrl-check:
