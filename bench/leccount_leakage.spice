@@ -5,14 +5,17 @@ leccount leakage: current drawn from x with the stack off
 Vdda vdda 0 {vdd}
 Vsvt vg_svt 0 0
 
-* blocks with x held halfway down its ramp
+* blocks with x held at the middle of its ramp
 * The reference path carries 10 nA, so the clamp holds the force line as it does while
 * converting. The source on x sees that current, what leaks from the force line through the
 * off switches, and the leakage of the integrator.
 Xbank vdda 0 vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd force sense leccount_bank
 Xclamp vdda 0 vd sense force x sel_ref pd leccount_clamp
 Xinteg vdda 0 x pd pulse leccount_integ
-Vx x 0 {vdd - 0.4}
+Vx x 0 {vdd - 0.45}
+
+* start with the detector released, as it is once x has been restored
+.nodeset v(xinteg.n1)=0 v(xinteg.h)={vdd}
 
 .param sel_ref_level={vdig} sel3_level=0
 .include bench/leccount_select.spice
@@ -24,7 +27,9 @@ Rpd pd_source pd 50
 op
 let leakage_pa = (-i(vx) - i(viref)) * 1e12
 let pin_error_mv = (v(iref) - v(vd)) * 1000
+let stack_off_mv = (v(xinteg.g) - v(vdda)) * 1000
 echo "leakage_pa = $&leakage_pa"
 echo "pin_error_mv = $&pin_error_mv"
+echo "stack_off_mv = $&stack_off_mv"
 .endc
 .end

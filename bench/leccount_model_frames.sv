@@ -55,7 +55,11 @@ module leccount_model_frames;
     endtask
 
     task automatic write_point(input string role, input real current, input int counted);
-        if (counted == 0) $fatal(1, "no count at %g A", current);
+        if (counted == 0 && role == "ref") $fatal(1, "no count at the reference %g A", current);
+        if (counted == 0) begin
+            $display("zero_count %.6e", current);
+            return;
+        end
         $fdisplay(record, "%s %.6e %.9e", role, current, FRAME_S / counted);
         $display("%s at %.4g A: %0d counts, period %.6g s", role, current, counted, FRAME_S / counted);
     endtask
@@ -67,11 +71,12 @@ module leccount_model_frames;
         real   current;
         real   first_edge;
         real   last_edge;
-        real   agreement;
+        string compare;
+        int    compared;
 
         if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "no +parameters=FILE");
         if (!$value$plusargs("periods=%s", periods)) $fatal(1, "no +periods=FILE");
-        if (!$value$plusargs("agreement=%f", agreement)) $fatal(1, "no +agreement=CURRENT");
+        if (!$value$plusargs("compare=%s", compare)) $fatal(1, "no +compare=FILE");
         channel.load(parameters);
         record = $fopen(periods, "w");
         $fdisplay(record, "# role current_a period_s");
@@ -98,15 +103,20 @@ module leccount_model_frames;
             write_point("point", i_device[i], counted);
         end
 
-        // Time 100 reset periods at the compared current
+        // Time 100 reset periods at each compared current
         sel_code = 4'd8;
-        iref = agreement;
         wait_selected(8);
-        next_count(counted);
-        @(posedge pulse) first_edge = $realtime;
-        repeat (100) @(posedge pulse);
-        last_edge = $realtime;
-        $display("model_period_s = %.9e", (last_edge - first_edge) * 1e-9 / 100.0);
+        compared = $fopen(compare, "r");
+        if (compared == 0) $fatal(1, "cannot open %s", compare);
+        while ($fscanf(compared, "%f", current) == 1) begin
+            iref = current;
+            repeat (3) @(posedge pulse);
+            first_edge = $realtime;
+            repeat (100) @(posedge pulse);
+            last_edge = $realtime;
+            $display("model_period %.6e %.9e", current, (last_edge - first_edge) * 1e-9 / 100.0);
+        end
+        $fclose(compared);
 
         $fclose(record);
         $finish;

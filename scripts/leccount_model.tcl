@@ -18,11 +18,16 @@ proc ::leccount::model::environment {name} {
     return $::env($name)
 }
 
+proc ::leccount::model::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a deck with the corner's models and cells ahead of a bench's body
 proc ::leccount::model::compose {bench deck replacements} {
-    set channel [open [file join $::root $bench] r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_file [file join $::root $bench]] \n]
 
     set out [list [lindex $lines 0]]
     lappend out ".include [environment SIGNOFF_HEADER]"
@@ -54,9 +59,7 @@ proc ::leccount::model::simulate {name bench {replacements {}}} {
         error "ngspice failed on $name, see $log: $message"
     }
 
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $log]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|timestep too small|singular matrix|measure.*fail|fail.*measure|out of interval} $line]} {
@@ -85,9 +88,7 @@ proc ::leccount::model::read_ramps {path} {
     if {![file readable $path]} {
         error "ramp record $path: file missing or unreadable"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
 
     set rows {}
     set number 0
@@ -200,11 +201,16 @@ proc ::leccount::model::write_parameters {path model wake settle_ref} {
     close $channel
 }
 
-# Run the model with the controller in Icarus at 5 kHz frames
-proc ::leccount::model::run_frames {parameters periods agreement_current} {
+# Run the model with the controller in Icarus at 5 kHz frames, then time its period at each compared current
+proc ::leccount::model::run_frames {parameters periods currents} {
     set dir [environment SIGNOFF_DIR]
     set image [file join $dir model.vvp]
     set log [file join $dir frames.log]
+    set compare [file join $dir compare.txt]
+    set channel [open $compare w]
+    puts $channel [join $currents \n]
+    close $channel
+
     puts "model: running the model with the controller in Icarus"
     flush stdout
     if {[catch {exec iverilog -g2012 -Wall -o $image \
@@ -214,26 +220,33 @@ proc ::leccount::model::run_frames {parameters periods agreement_current} {
         error "iverilog failed: $message"
     }
     if {[catch {exec vvp -n $image +parameters=$parameters +periods=$periods \
-                    +agreement=$agreement_current >& $log} message]} {
+                    +compare=$compare >& $log} message]} {
         error "the model run failed, see $log: $message"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $log]
     if {[regexp -nocase {fatal|error} $text]} {
         error "the model run reported a failure, see $log"
     }
     puts -nonewline $text
-    if {![regexp -line {^model_period_s = (\S+)$} $text -> period] || ![string is double -strict $period]} {
-        error "the model run printed no model_period_s"
+
+    set timed {}
+    foreach {- current period} [regexp -all -inline -line {^model_period (\S+) (\S+)$} $text] {
+        if {![string is double -strict $period] || $period <= 0} {
+            error "the model run printed a period of '$period' s"
+        }
+        lappend timed $period
     }
-    return $period
+    if {[llength $timed] != [llength $currents]} {
+        error "the model run timed [llength $timed] of [llength $currents] currents"
+    }
+    return $timed
 }
 
 proc ::leccount::model::main {} {
     set dir [environment SIGNOFF_DIR]
     set vdd [environment SIGNOFF_VDD]
     puts "model: corner [environment SIGNOFF_CORNER] in $dir"
+
     # Run ngspice as signoff runs the testbenches
     set channel [open [file join $dir .spiceinit] w]
     puts $channel [join {
@@ -251,9 +264,13 @@ proc ::leccount::model::main {} {
     if {abs([figure $leakage_figures pin_error_mv leakage]) > 10.0} {
         error "the leakage run does not hold the reference pin at 0.5 V"
     }
+    if {[figure $leakage_figures stack_off_mv leakage] < -100.0} {
+        error "the leakage run does not hold the reset stack off"
+    }
     set wake [figure $wake_figures t_settle_us wakeup]
     set settle_ref [figure $wake_figures t_settle_ref_us wakeup]
-    lassign [split_rows [read_ramps [file join $dir ramps.txt]]] points compared
+    set rows [read_ramps [file join $dir ramps.txt]]
+    lassign [split_rows $rows] points compared
 
     # Derive the parameters
     set model [parameters $points $leakage $vdd]
@@ -271,8 +288,7 @@ proc ::leccount::model::main {} {
 
     # Calibrate and read through the model
     set periods [file join $dir model_periods.txt]
-    lassign $compared compared_current compared_period
-    set model_period [run_frames $parameter_file $periods $compared_current]
+    set model_periods [run_frames $parameter_file $periods [lmap row $rows {lindex $row 0}]]
     set record [::leccount::fit::read_record $periods]
     lassign [::leccount::fit::solve $record] charge dead
     foreach point $record {
@@ -283,15 +299,27 @@ proc ::leccount::model::main {} {
         }
     }
     lassign [::leccount::fit::residual $record $charge $dead] worst at
+
+    # Count a device that gave no reset in its frame as read wholly wrong
+    foreach {- current} [regexp -all -inline -line {^zero_count (\S+)$} [read_file [file join $dir frames.log]]] {
+        puts "# reading at [format %.4g $current] A: no count"
+        set worst 100.0
+        set at $current
+    }
     puts "model_q_fc = [format %.4f [expr {$charge * 1e15}]]"
     puts "model_td_ns = [format %.4f [expr {$dead * 1e9}]]"
     puts "error_pct = [format %.4f $worst]"
     puts "# worst at [format %.4g $at] A"
 
-    # Compare the reset period at 1 uA
-    set difference [expr {($model_period / $compared_period - 1.0) * 100.0}]
-    puts "# period at [format %.4g $compared_current] A: model [format %.6g $model_period] s, transistors [format %.6g $compared_period] s"
-    puts "period_error_pct = [format %.4f [expr {abs($difference)}]]"
+    # Compare the reset periods, the one near 1 uA being kept out of the parameters
+    foreach row $rows model_period $model_periods {
+        lassign $row current period
+        set difference [expr {($model_period / $period - 1.0) * 100.0}]
+        puts "# period at [format %.4g $current] A: model [format %.6g $model_period] s, transistors [format %.6g $period] s, [format %+.3f $difference]%"
+        if {$row eq $compared} {
+            puts "period_error_pct = [format %.4f [expr {abs($difference)}]]"
+        }
+    }
 }
 
 if {[catch {::leccount::model::main} message]} {
