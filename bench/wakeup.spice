@@ -51,6 +51,8 @@ meas tran drain_low min v(xchan.xcore.xbank.d3) from=15u to=20u
 let ripple_mv = (drain_high - drain_low) * 1000
 echo "t_settle_us = $&t_settle_us"
 echo "ripple_mv = $&ripple_mv"
+linearize v(xchan.xcore.xbank.d3)
+wrdata wake_drain.txt v(xchan.xcore.xbank.d3)
 
 * reference path
 alterparam ref_on = 1
