@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow clean
+.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -93,6 +93,19 @@ build/layout/%.png: build/layout/%.gds scripts/layout_png.py
 pictures: layout
 	cp build/layout/leccount_clamp.png doc/leccount_clamp_layout.png
 	cp build/layout/leccount_integ.png doc/leccount_integ_layout.png
+
+# Draw the datasheet plots in doc/ from the signoff build folder under RUN.
+RUN ?= build/signoff
+PLOTS_VENV := build/plots-venv
+MATPLOTLIB_VERSION := 3.11.2
+
+plots: $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION)
+	$(PLOTS_VENV)/bin/python scripts/leccount_plots.py $(RUN)/leccount doc
+
+$(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION):
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet matplotlib==$(MATPLOTLIB_VERSION)
+	touch $@
 
 clean:
 	rm -rf build

@@ -94,7 +94,8 @@ make test       # run the fit's tests and the controller checks, then signoff ru
 `make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 15 min
 45 s on eight cores on a clean clone, with 91 minutes of CPU. The run times of every testbench are listed in the run-time
 notes in doc/. The layout pictures in doc/ are written by `make pictures` (scripts/layout_png.py,
-with KLayout's Python module).
+with KLayout's Python module). The plots of the datasheet are written by `make plots`, which installs
+matplotlib 3.11.2 from PyPI into a virtual environment in build/.
 
 ## Layout of the repository
 
