@@ -23,6 +23,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d3a", "ff_hot": "#c8402a"}
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIT_SCRIPT = os.path.join(ROOT, "scripts", "leccount_fit.tcl")
+# Keep equal to the lowest current that the transfer post passes the fit
 RESIDUAL_LOWEST_A = 9e-8
 CURRENTS = {"1e-07": "100 nA", "2e-06": "2 uA"}
 DPI = 100
