@@ -388,3 +388,69 @@ Co-simulation image
 Reset at time zero
    With rst_n initialised to 0 there is no falling edge, so registers stay unknown until the first
    clock. The reset test drives rst_n from 1 to 0.
+
+Channel model
+-------------
+
+The model testbench (``model``) runs the transfer, leakage and wakeup testbenches at the corner
+on the cells that signoff supplies, fits T = Q / (I + leakage) + td by least squares through the
+transfer periods other than the one near 1 uA, and gives each of those currents its own dead time
+td = T - Q / (I + leakage) against the ramp rate (I + leakage) / C, with C from the time x takes
+to fall from 0.2 to 0.5 V below vdda. The period near 1 uA is kept out of the parameters and
+compared with the model's. In the runs below (``signoff sim signoff/leccount.toml model``) the
+dead time varies by about 1.2 ns over the range at tt, 2.2 ns at ss_cold and 2.0 ns at ff_hot,
+and the model's period at 1 uA is within 0.03%, 0.05% and 0.15% of the transistors'.
+
+ngspice settings of the model's runs
+   The first model runs wrote only ``set num_threads=1`` into their run folder. The transfer
+   testbench then gave a period of 1.0377 us at 100 nA and tt, against 1.0552 us in the same deck
+   run by signoff, whose runs also set ``ngbehavior=hsa``, ``ng_nomodcheck``, ``norefvalue``,
+   ``numdgt=10`` and ``xtrtol=7``. At ff_hot the two settings differ by 0.09% at 100 nA. The
+   setting that makes the difference was not isolated. The model testbench now writes the same
+   settings as signoff's runs, and its periods equal those of ``transfer`` to the printed digits.
+
+Leakage run with the detector latched
+   The leakage is taken at the operating point with x held by a source. With x 0.4 V below vdda
+   and no initial guess, two trial circuits with a weakened first-inverter pull-down (XN1 at
+   W = 1 um, and at L = 5 um) found the operating point with n1 latched high by its keeper, so the
+   stack was on and the source read tens of nanoamperes of stack current as leakage. The run now
+   starts the detector released (n1 low, h high) with a nodeset, holds x at the middle of its ramp
+   (0.45 V below vdda), and fails unless the stack's gate is within 100 mV of vdda.
+
+Zero-length steps in the model
+   The model's ramp loop waits for the time that the remaining charge needs. When that time fell
+   under the 1 ps resolution, the wait rounded to zero and the loop never advanced. The pulse now
+   fires once the remaining charge is less than one resolution step of current.
+
+Planted fault for the model
+   The model's figure is hard to move with a single slip in the integrator. Each of these trial
+   circuits was run through ``model`` on schematics (``--schematic``) and left error_pct under
+   the specification's 2%: the first inverter's pull-up series switch XP14 at W = 0.42 um
+   (0.27% at tt), the first inverter's pull-up XP1 at W = 0.42 um (0.26% at tt), its pull-down
+   XN1 at W = 1 um (1.29% at ff_hot). The reset stack in the low-threshold flavour leaks about
+   91 nA into x at ff_hot, more than the lowest current, so the transfer testbench finds no
+   period at 50 nA and stops. The force switches of the bank as minimum-length low-threshold
+   devices add about 10 nA of leakage at ff_hot (leakage run: 11.3 nA against 1.39 nA), and the
+   model then reads 5.46% at ff_hot, so that slip is the planted fault
+   ``force_switch_low_threshold``.
+
+Controller flow
+---------------
+
+Undriven outputs in the leakage netlist
+   Yosys ``check -assert`` reported every output of the mapped controller as undriven, because
+   the kit's cells had no pin directions. The leakage script reads the Liberty with
+   ``read_liberty -lib`` before synthesis.
+
+Clock period of the mapping
+   The stock flow takes the first ``-period`` of the SDC (50) as picoseconds, so ABC aimed at
+   50 ps. The configuration sets ``ABC_CLOCK_PERIOD_IN_PS`` to 50000.
+
+Merged register
+   Synthesis merges the top bit of the Gray count into the top bit of the binary count, because
+   the two are equal. The Gray crossing's exception is therefore written from the pulse clock, not
+   from register names.
+
+Slow routing run
+   Detailed routing once took 581 s, 440 s of it system time. The same step run again took 74 s
+   with the same result. The cause was not found. The machine was loaded by other runs at the time.

@@ -55,9 +55,11 @@ proc ::leccount::model::simulate {name bench {replacements {}}} {
 
     puts "model: running $name ($bench)"
     flush stdout
+    set start [clock milliseconds]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $name, see $log: $message"
     }
+    puts "model: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 
     set text [read_file $log]
     set figures [dict create]
