@@ -2,42 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts leccount_fit.tcl]
-
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name condition} {
-    global passed failed misses
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name"
-    }
-}
-
-proc fails_with {name script pattern} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match -nocase $pattern $message]} {
-            incr passed
-            puts "pass  $name ($message)"
-            return
-        }
-        puts "FAIL  $name: wrong message '$message'"
-    } else {
-        puts "FAIL  $name: no error"
-    }
-    incr failed
-    lappend misses $name
-}
-
-proc close_to {value target relative} {
-    return [expr {abs($value - $target) <= abs($target) * $relative}]
-}
+source [file join $here harness.tcl]
 
 # Write a record of synthetic periods T = Q / I + td.
 proc synthetic {path charge dead currents {errors {}}} {
@@ -129,8 +94,4 @@ check "command fails on a garbled record" {$status != 0 && [string match "*not a
 
 file delete -force $work
 
-if {[llength $misses] > 0} {
-    puts "misses: [join $misses {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish "fit tests"

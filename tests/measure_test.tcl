@@ -4,42 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. flow leccount_flow.tcl]
 source [file join $here .. scripts leccount_leakage.tcl]
-
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name condition} {
-    global passed failed misses
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL  $name"
-    }
-}
-
-proc fails_with {name script pattern} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match -nocase $pattern $message]} {
-            incr passed
-            puts "pass  $name ($message)"
-            return
-        }
-        puts "FAIL  $name: wrong message '$message'"
-    } else {
-        puts "FAIL  $name: no error"
-    }
-    incr failed
-    lappend misses $name
-}
-
-proc close_to {value target relative} {
-    return [expr {abs($value - $target) <= abs($target) * $relative}]
-}
+source [file join $here harness.tcl]
 
 puts "flow: timing logs"
 set slow [::leccount::flow::parse_timing [file join $cases timing_slow.log]]
@@ -84,8 +49,4 @@ fails_with "garbled leakage value" {::leccount::leakage::read_liberty [file join
 fails_with "missing Liberty" {::leccount::leakage::read_liberty [file join $cases no_such.lib]} "*no_such.lib*"
 fails_with "missing netlist" {::leccount::leakage::read_netlist [file join $cases no_such.v]} "*no_such.v*"
 
-puts "measure tests: $passed passed, $failed failed"
-if {$failed} {
-    puts "failed: [join $misses {, }]"
-    exit 1
-}
+finish "measure tests"
