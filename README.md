@@ -70,7 +70,7 @@ figures of that run:
 | t_settle_ref_us, 100 nA / 2 uA (wakeup) | 22.7 / 26.5 | 50 (end of run) / 45.1 | 15.6 / 15.2 |
 | i_startup_na (startup) | 1.0 | 0.0004 | 0.41 |
 
-On the device path, 30 samples of `clamp_device` (make target outside CI, 1 uA) give abs(mean) +
+On the device path, 30 samples of `clamp_device` at 1 uA (a testbench of the crossings configuration, run outside CI by `signoff sim signoff/crossings/leccount_crossings.toml clamp_device --samples 30`) give abs(mean) +
 3 sigma of 8.7 (tt), 10.0 (ss_cold) and 7.7 mV (ff_hot). The crossings of the specification's
 ranges are run once by `make crossings` and recorded in the design notes. The open items, each with
 its reason and best figure, are listed in `signoff/pending`.
@@ -78,7 +78,8 @@ its reason and best figure, are listed in `signoff/pending`.
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim and its Icarus back end,
-Icarus Verilog, Tcl 8.6, Magic, Netgen and KLayout with its Python module, and `signoff`, the
+Icarus Verilog, Tcl 8.6, Magic, Netgen and KLayout with its Python module, Yosys with its built-in
+slang front end, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the
 sign-off tool of this workplace, which runs DRC, LVS, extraction and every testbench. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`.
@@ -88,6 +89,9 @@ make            # build the controller image and the layouts, then convert six c
 make count      # count a frame with the controller in the channel at typical (about 6 minutes)
 make calibrate  # read a device through the two-point calibration at typical (about 12 minutes)
 make crossings  # run the short testbenches once at every crossing of the ranges
+make model      # fit the channel model at typical and read eight currents through it (about 2 minutes)
+make flow       # take the controller through the stock OpenROAD flow and time it (about 3 minutes)
+make plots      # draw the datasheet's plots from the last signoff run
 make test       # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
 ```
 
@@ -104,9 +108,10 @@ matplotlib 3.11.2 from PyPI into a virtual environment in build/.
 | spice/ | the bank, clamp and integrator subcircuits and the analog top |
 | layout/ | the Magic scripts that draw the clamp and the integrator |
 | rtl/ | the conversion controller |
+| model/ | the real-number model of the channel |
 | flow/ | the controller's set-up for the stock OpenROAD flow on sky130hd, its constraints and its timing script |
 | bench/ | the ngspice testbenches and the controller's co-simulation wrapper |
-| scripts/ | the two-point fit, the layout pictures and the run-time table |
-| tests/ | the fit's tests, with their cases in tests/cases/ |
+| scripts/ | the two-point fit, the model testbench, the logic leakage, the plots, the layout pictures and the run-time table |
+| tests/ | the tests of the fit and of the flow and leakage measurements, with their cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the configuration of the crossings and the device-path runs, outside CI |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet with its plots, the design review table, the design notes and the run times |
