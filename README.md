@@ -70,7 +70,7 @@ figures of that run:
 | t_settle_ref_us, 100 nA / 2 uA (wakeup) | 22.7 / 26.5 | 50 (end of run) / 45.1 | 15.6 / 15.2 |
 | i_startup_na (startup) | 1.0 | 0.0004 | 0.41 |
 
-On the device path, 30 samples of `clamp_device` at 1 uA (a testbench of the crossings configuration, run outside CI by `signoff sim signoff/crossings/leccount_crossings.toml clamp_device --samples 30`) give abs(mean) +
+On the device path, 30 samples of `clamp_device` at 1 uA (a testbench of the crossings configuration, run outside CI by `signoff sim signoff/crossings/leccount_crossings.toml clamp_device --corner tt,ss_cold,ff_hot --samples 30`) give abs(mean) +
 3 sigma of 8.7 (tt), 10.0 (ss_cold) and 7.7 mV (ff_hot). The crossings of the specification's
 ranges are run once by `make crossings` and recorded in the design notes. The open items, each with
 its reason and best figure, are listed in `signoff/pending`.
