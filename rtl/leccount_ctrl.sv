@@ -24,6 +24,39 @@ module leccount_ctrl (
         FRAME = 2'd2
     } state_t;
 
+    // Synchronize the reset release
+    // rst_n still clears every flip-flop at once, but its release reaches
+    // them on a clk edge. The pulse counter takes this reset too, so that it
+    // is cleared while rst_n is held low even if no pulse edge comes.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_sync <= '0;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+        end
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Catch pd
+    // Set asynchronously and cleared on the first clk edge with pd low, so
+    // that a pd pulse between two edges still discards the frame it cut.
+    logic pd_set;
+    logic pd_held;
+
+    assign pd_set = pd || !reset_n;
+
+    always_ff @(posedge clk or posedge pd_set) begin
+        if (pd_set) begin
+            pd_held <= 1'b1;
+        end else begin
+            pd_held <= 1'b0;
+        end
+    end
+
     // Count resets in Gray code
     logic [11:0] pulse_binary;
     logic [11:0] pulse_gray;
@@ -31,8 +64,8 @@ module leccount_ctrl (
 
     assign pulse_binary_next = pulse_binary + 12'd1;
 
-    always_ff @(posedge pulse or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge pulse or negedge reset_n) begin
+        if (!reset_n) begin
             pulse_binary <= '0;
             pulse_gray   <= '0;
         end else begin
@@ -42,8 +75,9 @@ module leccount_ctrl (
     end
 
     // Synchronize into clk
-    // Pass the pulse level through as many stages as the Gray count, so that
-    // the stuck check compares a level and a count taken at the same clk edge.
+    // Pass the pulse level and the caught pd through as many stages as the
+    // Gray count, so that the stuck check and the frame discard see a level
+    // and a count taken at the same clk edge.
     logic [11:0] gray_capture;
     logic [11:0] gray_sync;
     logic [1:0]  pulse_level_sync;
@@ -52,8 +86,8 @@ module leccount_ctrl (
     logic [3:0]  code_sync;
     logic [3:0]  code_last;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             gray_capture     <= '0;
             gray_sync        <= '0;
             pulse_level_sync <= '0;
@@ -65,7 +99,7 @@ module leccount_ctrl (
             gray_capture     <= pulse_gray;
             gray_sync        <= gray_capture;
             pulse_level_sync <= {pulse_level_sync[0], pulse};
-            pd_sync          <= {pd_sync[0], pd};
+            pd_sync          <= {pd_sync[0], pd_held};
             code_capture     <= sel_code;
             code_sync        <= code_capture;
             code_last        <= code_sync;
@@ -87,8 +121,8 @@ module leccount_ctrl (
 
     assign count_step = count_now - count_last;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             count_last <= '0;
         end else begin
             count_last <= count_now;
@@ -118,8 +152,8 @@ module leccount_ctrl (
     assign stuck = pulse_level_sync[1] && (&pulse_high_history)
                 && (count_now == count_history[1]);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             pulse_high_history <= '0;
             count_history      <= '0;
         end else begin
@@ -158,8 +192,8 @@ module leccount_ctrl (
 
     assign fault_now = saturated || stuck;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state       <= OFF;
             timer       <= '0;
             accumulator <= '0;
