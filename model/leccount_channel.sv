@@ -153,8 +153,10 @@ module leccount_channel (
 
     always @(pd, sel, sel_ref) path_start = $realtime * 1e-9;
 
+    // Take the device path's time while sel_ref is unknown, because a real
+    // choice on an unknown condition gives zero and the ramp would carry NaN.
     function automatic real time_constant();
-        return (sel_ref ? settle_ref : wake) / $ln(VD / 5e-3);
+        return ((sel_ref === 1'b1) ? settle_ref : wake) / $ln(VD / 5e-3);
     endfunction
 
     function automatic real approach(input real t);
