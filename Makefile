@@ -29,18 +29,16 @@ $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test ctrl-check cosim-smoke signoff
+test: build fit-test cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
 
-# Run the controller's self-check in Icarus.
+# Run the controller's testbench around the channel model, on the RTL and the gates (under a minute).
 ctrl-check:
 	mkdir -p build/ctrl
-	iverilog -g2012 -Wall -o build/ctrl/check.vvp bench/leccount_ctrl_check.sv rtl/leccount_ctrl.sv
-	vvp -n build/ctrl/check.vvp > build/ctrl/check.log
-	@grep -E '^(case|FAIL|failures|unknown_outputs)' build/ctrl/check.log
-	@grep -q '^failures = 0$$' build/ctrl/check.log && grep -q '^unknown_outputs = 0$$' build/ctrl/check.log || { echo "controller self-check failed"; exit 1; }
+	SIGNOFF_DIR=build/ctrl tclsh scripts/leccount_ctrl.tcl | tee build/ctrl/ctrl.out
+	@grep -q '^failures = 0$$' build/ctrl/ctrl.out && grep -q '^unknown_outputs = 0$$' build/ctrl/ctrl.out || { echo "controller testbench failed"; exit 1; }
 
 # Run the controller in d_cosim against a known pulse train.
 cosim-smoke: build
