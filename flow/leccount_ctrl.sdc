@@ -33,8 +33,9 @@ set_max_delay -ignore_clock_latency 33.3 -from [get_clocks pulse] -to [get_clock
 set_false_path -hold -from [get_clocks pulse] -to [get_clocks clk]
 
 # The pulse counter leaves reset in the blank that follows, which discards
-# whatever it counts, so the release of rst_n is not timed against pulse.
-set_false_path -from [get_ports rst_n] -to [get_clocks pulse]
+# whatever it counts, so the release of its reset is not timed against pulse.
+# That release comes from the last stage of the reset synchroniser in clk.
+set_false_path -from [get_cells {reset_sync[1]*}] -to [get_clocks pulse]
 
 # pd and sel_code may change at any clk phase and pass two flip-flops, so
 # their hold at the first stage is no check. Their setup keeps the budget.
