@@ -37,6 +37,7 @@ set_false_path -hold -from [get_clocks pulse] -to [get_clocks clk]
 # That release comes from the last stage of the reset synchroniser in clk.
 set_false_path -from [get_cells {reset_sync[1]*}] -to [get_clocks pulse]
 
-# pd and sel_code may change at any clk phase and pass two flip-flops, so
-# their hold at the first stage is no check. Their setup keeps the budget.
+# pd and sel_code may change at any clk phase and pass two flip-flops (pd
+# through its catch flip-flop first), so their hold at the first stage is no
+# check. Their setup keeps the budget.
 set_false_path -hold -from [get_ports {pd sel_code*}] -to [get_cells {pd_sync[0]* code_capture*}]
