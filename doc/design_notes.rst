@@ -387,7 +387,48 @@ Co-simulation image
 
 Reset at time zero
    With rst_n initialised to 0 there is no falling edge, so registers stay unknown until the first
-   clock. The reset test drives rst_n from 1 to 0.
+   clock. The co-simulation's reset drives rst_n from 1 to 0.
+
+Pulse counter never cleared
+   With rst_n held low from time zero, the pulse-domain Gray counter of the RTL was never cleared,
+   because it resets only on a falling rst_n or on a pulse edge, and no pulse comes while nothing is
+   selected. count and ovf went unknown at the first frame end (820 unknown outputs in the RTL run
+   of ``ctrl``). The controller now synchronises the release of rst_n through two flip-flops
+   (reset_sync), and that reset, asserted at once and released on a clk edge, clears every
+   flip-flop, the pulse counter too. The release takes two more clk cycles.
+
+Short pd pulse missed
+   A 20 ns pd pulse between two clk edges was not seen by the pd synchroniser, and a valid came 99
+   cycles after it, against the floor of 1224 (``ctrl``). A catch flip-flop (pd_held) is now set at
+   once by pd and cleared on the first clk edge with pd low, and feeds the synchroniser. The blank
+   after pd falls starts one cycle later.
+
+Unknown selection in the model
+   Before the controller's first clk edge sel_ref is unknown. The model's choice of settling time
+   on an unknown condition gave zero, the drawn charge became NaN and the simulation crawled with
+   no pulse. The model takes the device path's time unless sel_ref is exactly 1.
+
+Outputs sampled at the clock edge
+   Outputs read exactly at a rising edge show the values from before it, and the RTL leaves reset
+   only at its first edge, so the unknown and reset-value checks flagged the RTL falsely. They now
+   watch the outputs from 1 ps after the first edge and sample them at every falling edge.
+
+Gate delays in Icarus
+   The kit's cell models compiled with FUNCTIONAL and a unit delay give a delay only to the
+   flip-flop and latch primitives, so the combinational cells had none. The gate-level run of
+   ``ctrl`` uses the timing models of the cells with ``-gspecify`` and an SDF that OpenSTA writes
+   from the typical Liberty without parasitics. Icarus rejects OpenSTA's operating-condition
+   triplets and the empty top cell of that SDF, and does not support its timing checks, so the
+   script drops those lines and the interconnect lines, which are all zero here. The model of
+   lpflow_bleeder_1 names a VPWR pin that it lacks, so the testbench is compiled with its top
+   module named.
+
+Reset release timed against pulse
+   After the reset synchroniser was added, the flow reported -1.04 ns of setup slack: the recovery
+   check of the pulse counter's reset, released by reset_sync in clk, against the unrelated pulse
+   clock (``flow``). The release falls in the blank, which discards what the counter counts, so
+   the SDC takes that path out of timing, as it did for rst_n before. Setup slack then read
+   27.17 ns.
 
 Channel model
 -------------

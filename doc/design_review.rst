@@ -25,7 +25,8 @@ named here as pending is listed in ``signoff/pending`` until it is built.
      - blocks
      - First inverter built for a threshold of 0.85 to 0.95 V at every corner, lowest x at least
        0.2 V above the force line, capacitor sized from the real swing.
-     - ``transfer`` prints ``x_margin_mv`` at every corner. The crossings run is pending.
+     - ``transfer`` prints ``x_margin_mv`` at every corner. The crossings run (``make crossings``)
+       is recorded in the design notes.
    * - R2
      - ff, 125 C, 2 uA. A five-transistor amplifier's output stops near vd + abs(Vtp), below the
        cascode gate voltage, so the force line sags 0.1 to 0.2 V.
@@ -39,7 +40,9 @@ named here as pending is listed in ``signoff/pending`` until it is built.
      - blocks
      - First inverter conducts at least 1 uA at its threshold. Benches compare against the current
        measured into iref. The model takes the detector delay against ramp rate.
-     - Row ``residual`` at every corner. The model rows are pending.
+     - Row ``residual`` at every corner. Row ``model_accuracy``: ``model`` fits the dead time
+       against ramp rate from the transfer periods at the corner and prints the model's period
+       against the transistors' at each current.
    * - R4
      - Any corner. x through three inverters to the stack gates holds the stack on, so every frame
        reads 0. A weak stack leaves the swing unrestored.
@@ -53,7 +56,9 @@ named here as pending is listed in ``signoff/pending`` until it is built.
        edges with no count between them, a false stuck flag.
      - blocks
      - Stuck only after three successive high samples with the synchronised count unchanged.
-     - Controller bench with gate delays, pending.
+     - Row ``ctrl_bench``: ``ctrl`` runs periods of clk + 0.1, 1 and 2.5 ns at 10 MHz on the RTL
+       and on the synthesised netlist with cell delays. The planted fault
+       ``ctrl_stuck_two_samples`` judges a stuck pulse on two samples and is caught there.
    * - R6
      - tt, 20 us frames, reference at 200 nA after pd falls. The reference path needs about 50 us
        but the blank was 12.8 us, so the first valid frame reads about 17% high.
@@ -62,7 +67,7 @@ named here as pending is listed in ``signoff/pending`` until it is built.
        Reference-path compensation without a charge step. iref parked at vssa while deselected.
      - ``wakeup`` prints ``t_settle_ref_us``. ``channel`` runs the reference path with 20 us frames
        and prints ``settle_counts``, the change from the first valid frame to the second.
-       Controller bench, pending.
+       Row ``ctrl_bench`` checks the blank after wake-up and after every selection change.
    * - R7
      - A 20 us supply ramp reaches the clamp's working supply only after 11.6 to 14.2 us, and
        neither a fast nor a slow ramp is tested.
@@ -75,13 +80,14 @@ named here as pending is listed in ``signoff/pending`` until it is built.
      - blocks
      - sel_code taken only at a frame boundary, a rising pd discards the frame, no valid while pd
        is high.
-     - Controller bench, pending.
+     - Row ``ctrl_bench``: pd rising mid-frame, a 20 ns pd pulse between clk edges, and a
+       selection change mid-frame and inside the blank.
    * - R9
      - clk at 50 kHz with 2 uA. An 8-bit Gray difference wraps and reads 30% of the truth with no
        flag.
      - minor
      - 12-bit Gray counter, clk range 1 to 20 MHz.
-     - Controller bench at 1 MHz with 30 MHz pulses, pending.
+     - Row ``ctrl_bench`` at 1 MHz with 30 MHz pulses (6000 counts, exact).
    * - R10
      - drain_error at ss with 30 samples and fixed gate voltages. The devices' own mismatch moves
        their current from 1.3 nA to 8.4 uA.
@@ -93,7 +99,7 @@ named here as pending is listed in ``signoff/pending`` until it is built.
      - ff, 125 C, 1.62 V, cap low. Q falls to 78 fC and the pulse rate at 2 uA rises to about 27 MHz.
      - minor
      - Q budget 80 to 125 fC, pulse rate up to 30 MHz.
-     - Crossings run and controller bench at 30 MHz, both pending.
+     - Crossings run (``make crossings``). Row ``ctrl_bench`` at 20 MHz with 30 MHz pulses.
    * - C1
      - Drain error, residual and charge spread are bound after extraction, but the configuration
        of kind models judges schematics. Layout coupling could move the residual from 0.7% on the
