@@ -504,9 +504,13 @@ Controller
 
 The controller counts every reset with a 12-bit Gray counter clocked by pulse itself, passes the
 count into the clk domain through two flip-flops and adds the steps into a 16-bit saturating frame
-counter. The controller's Icarus self-check (``make ctrl-check``) counts 30 MHz pulses without
-error at a clk of 1 MHz and of 20 MHz, and checks saturation, a stuck pulse, pd rising mid-frame
-and selection changes.
+counter. rst_n clears every flip-flop at once, and its release reaches them on a clk edge through
+a two-stage synchronizer, so the controller leaves reset two cycles after rst_n rises. The
+controller's testbench (``ctrl``, also ``make ctrl-check``) runs it around the channel model, on the
+RTL and on the synthesised netlist with the cells' delays. It counts 30 MHz pulses without error at
+a clk of 1 MHz and of 20 MHz, and checks periods just over a clk period, saturation, a shorted and
+an open device, pd rising mid-frame, a short pd pulse, selection changes and the blank after each,
+and that no output is unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +520,7 @@ and selection changes.
      - Response
    * - pd rises
      - sel and sel_ref fall at once, the frame in progress is discarded and no valid is given while
-       pd is high.
+       pd is high. A pd pulse shorter than a clk period is caught and discards the frame too.
    * - pd falls
      - After the two-stage synchronizer the selection from sel_code is applied, and a blank of the
        longer of 1024 cycles and one frame follows. Frames start after the blank.
@@ -589,11 +593,6 @@ Open items
 The following items are still open. Each stands with its reason on the pending list of the
 sign-off.
 
-- The self-checking controller testbench around the channel model is not built yet. The reset test
-  and the controller's cases run in its Icarus self-check (``make ctrl-check``, part of ``make
-  test``) with a behavioural pulse source, but not yet as testbenches of the channel's sign-off.
-- The planted circuit fault that moves a figure of the model, and the planted logic fault, are not
-  built yet.
 - The column multiplexer and the 40 Hz slow-trap scan mode are later work.
 - td reads about 9 ns at ss_cold (charge and transfer testbenches), over the 3 to 8 ns that the
   design budgets. The fit takes it out, and the residual at ss_cold is 0.37%.
