@@ -495,3 +495,17 @@ Merged register
 Slow routing run
    Detailed routing once took 581 s, 440 s of it system time. The same step run again took 74 s
    with the same result. The cause was not found. The machine was loaded by other runs at the time.
+
+Slow-ramp restore
+   In the clean-clone run of d7ed0f2 the transfer testbench at tt and -40 C read the 100 nA period
+   0.5% short and the stretch row residual_50n at 2.78%. The same deck run for 40 us at 100 nA
+   showed two pulses whose reset left x near 1.0 V instead of vdda, and several periods 10 to
+   17 ns short. Run again with a 3 us stop time, the same reset restored x fully. The detector
+   and the stack are therefore marginal on slow ramps, and which way a reset goes follows the
+   solver's path. This is open in ``signoff/pending`` (slow_ramp_restore).
+
+Negative dead time in the model
+   Under the planted fault of the force switch, the model run at tt met one such short period,
+   gave the 100 nA point a dead time of -2.7 ns, and the negative delay stalled Icarus, so the
+   faults check failed. The model testbench now averages eight periods a current in its transfer
+   run, fails when a dead time is not positive, and the model rejects such a table.

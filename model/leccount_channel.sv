@@ -97,6 +97,9 @@ module leccount_channel (
 
         if (dead_points == 0 || error_points == 0)
             $fatal(1, "model parameters %s: no dead time or no drain error", path);
+        for (int i = 0; i < dead_points; i++)
+            if (dead_time[i] <= 0.0 || dead_rate[i] <= 0.0)
+                $fatal(1, "model parameters %s: dead times and rates must be positive", path);
         for (int i = 1; i < dead_points; i++)
             if (dead_rate[i] <= dead_rate[i-1])
                 $fatal(1, "model parameters %s: dead times not in rising rate", path);

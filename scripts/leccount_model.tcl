@@ -174,7 +174,11 @@ proc ::leccount::model::parameters {points leakage vdd} {
     foreach point $points {
         lassign $point current period ramp drain width
         set rate [expr {($current + $leakage) / $capacitance}]
-        lappend dead [list $rate [expr {$period - $charge / ($current + $leakage)}]]
+        set time [expr {$period - $charge / ($current + $leakage)}]
+        if {$time <= 0} {
+            error "the period at $current A leaves a dead time of $time s, not a positive one"
+        }
+        lappend dead [list $rate $time]
         lappend errors [list $current $drain]
         set pulse [expr {$pulse + $width / $count}]
     }
@@ -258,7 +262,8 @@ proc ::leccount::model::main {} {
     cd $dir
 
     # Simulate the blocks at the corner
-    simulate transfer bench/transfer.spice
+    # Average eight periods a current, so that one short period moves a dead time by an eighth
+    simulate transfer bench/transfer.spice {{set periods = 4} {set periods = 8}}
     set leakage_figures [simulate leakage bench/leccount_leakage.spice]
     set wake_figures [simulate wakeup bench/wakeup.spice {{.param iin=1u } {.param iin=1e-7 }}]
 
