@@ -4,10 +4,11 @@ leccount channel datasheet
 ..
    Figures come from the build folder of the clean-clone signoff run of signoff/leccount.toml
    (spec/values.csv and the run logs named in each Source cell), with these exceptions, each from
-   signoff sim signoff/leccount.toml: model at tt (error_pct 0.4016, period_error_pct 0.0272),
-   model at ss_cold and ff_hot (0.4935 and 0.8944, 0.0515 and 0.1540), powerdown at ff_hot
-   (ilogic_ua 4.357) and wakeup at every corner and both currents (wake_drain.txt), and the flow
-   figures from signoff sim signoff/leccount.toml flow. The device-path drain error is the figure
+   signoff sim signoff/leccount.toml: wakeup at every corner and both currents (wake_drain.txt).
+   The model, powerdown and flow figures are from the clean-clone run that followed dfd87f9
+   (error_pct 0.3462, 0.4935, 0.8944 at tt, ss_cold, ff_hot; period_error_pct 0.0300 at tt;
+   ilogic_ua 4.421; setup and hold slack). The die, cell count and utilisation of the controller
+   are from an earlier signoff sim signoff/leccount.toml flow. The device-path drain error is the figure
    recorded under Results in the project overview for clamp_device in
    signoff/crossings/leccount_crossings.toml. The plots are written by make plots.
 
@@ -556,11 +557,11 @@ the slow and fast Liberty corners with a 5% derate, with clk at 50 ns and pulse 
      - Value
      - Corner
    * - Worst setup slack
-     - 27.11 ns
-     - ss_100C_1v60 (29.15 ns at ff_n40C_1v95)
+     - 27.17 ns
+     - ss_100C_1v60 (29.17 ns at ff_n40C_1v95)
    * - Worst hold slack
-     - 0.156 ns
-     - ff_n40C_1v95 (0.592 ns at ss_100C_1v60)
+     - 0.096 ns
+     - ff_n40C_1v95 (0.278 ns at ss_100C_1v60)
    * - Router and DRC violations
      - 0
      -
@@ -604,4 +605,10 @@ sign-off.
   a frame of more than 1024 cycles lengthens the blank.
 - In 1 of 30 mismatch samples at tt, x is 136 mV short of vdda as the reset switch releases. The
   spread of Q still meets its row.
-- The stretch row of the residual reads 1.17% at ff_hot and 85 C.
+- The stretch row of the residual reads 2.78% at tt and -40 C, where the 50 nA period is moved
+  by the slow-ramp restore below.
+- On slow ramps (100 nA, tt, -40 C) some resets leave x near 1.0 V instead of vdda and shorten
+  periods by 10 to 17 ns; which way a reset goes follows the solver's path.
+- With the force switch drawn as a minimum-length low-threshold device (a planted fault), the model
+  run at tt stops on a dead time of -2.5 ns at 100 nA, so that fault is not shown caught at every
+  corner.

@@ -1,8 +1,8 @@
 Run times
 =========
 
-The table below gives the wall time of every ngspice run of the ``signoff run`` of ``.ci/run`` on a
-clean clone on 2026-12-22, summed for each testbench at each corner. Each run uses one ngspice
+The table below gives the wall time of every ngspice run and of every command testbench (model, ctrl, flow) of the ``signoff run`` of ``.ci/run`` on a
+clean clone on 2026-12-22 (commit following dfd87f9, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
 thread, so its wall time is close to its CPU time, although eight ran at once on the eight cores.
 The times are to the second, from the files that signoff writes as a run starts and ends, and were
 tabulated by ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
@@ -14,54 +14,58 @@ total.
 .. list-table::
    :header-rows: 1
 
-   * - Testbench or check
-     - Corner or fault
+   * - Testbench
+     - Corner
      - Runs
      - Seconds
    * - channel
      - ff_hot
      - 1
-     - 367
+     - 308
    * - channel
      - ss_cold
      - 1
-     - 279
+     - 265
    * - channel
      - tt
      - 1
-     - 297
+     - 274
    * - channel_cal
      - tt
      - 1
-     - 615
+     - 635
    * - charge
      - tt
      - 30
-     - 597
+     - 500
    * - clamp
      - ff_hot
      - 90
-     - 92
+     - 76
    * - clamp
      - ss_cold
      - 90
-     - 118
+     - 88
    * - clamp
      - tt
      - 90
-     - 121
+     - 93
    * - clamp_alone
      - ff_hot
      - 2
-     - 0
+     - 2
    * - clamp_alone
      - ss_cold
      - 2
-     - 0
+     - 2
    * - clamp_alone
      - tt
      - 2
-     - 0
+     - 2
+   * - ctrl
+     - tt
+     - 2
+     - 70
    * - faults
      - clamp_follower_tail_swap
      - 1
@@ -69,11 +73,23 @@ total.
    * - faults
      - compensation_cap_decimal
      - 1
-     - 49
+     - 97
+   * - faults
+     - ctrl_stuck_two_samples
+     - 1
+     - 36
+   * - faults
+     - force_switch_low_threshold
+     - 1
+     - 200
    * - faults
      - integ_detector_flavour
      - 1
      - 1
+   * - flow
+     - tt
+     - 1
+     - 149
    * - integ_alone
      - ff_hot
      - 1
@@ -81,39 +97,51 @@ total.
    * - integ_alone
      - ss_cold
      - 1
-     - 4
+     - 5
    * - integ_alone
      - tt
      - 1
-     - 4
+     - 5
    * - kick
      - ff_hot
      - 3
-     - 35
+     - 46
    * - kick
      - ss_cold
      - 3
-     - 38
+     - 53
    * - kick
      - tt
      - 3
-     - 36
+     - 37
    * - loop
      - ff_hot
      - 4
-     - 199
+     - 187
    * - loop
      - ss_cold
      - 4
-     - 144
+     - 135
    * - loop
      - tt
      - 4
-     - 67
+     - 64
+   * - model
+     - ff_hot
+     - 2
+     - 196
+   * - model
+     - ss_cold
+     - 2
+     - 203
+   * - model
+     - tt
+     - 2
+     - 190
    * - noise
      - ff_hot
      - 1
-     - 1
+     - 0
    * - noise
      - ss_cold
      - 1
@@ -129,48 +157,47 @@ total.
    * - startup
      - ff_hot
      - 1
-     - 430
+     - 438
    * - startup
      - ss_cold
      - 1
-     - 168
+     - 163
    * - startup
      - tt
      - 1
-     - 246
+     - 230
    * - supply
      - tt
      - 2
-     - 49
+     - 34
    * - transfer
      - ff_hot
      - 3
-     - 165
+     - 173
    * - transfer
      - ss_cold
      - 3
-     - 165
+     - 155
    * - transfer
      - tt
      - 3
-     - 156
+     - 152
    * - wakeup
      - ff_hot
      - 2
-     - 372
+     - 318
    * - wakeup
      - ss_cold
      - 2
-     - 267
+     - 217
    * - wakeup
      - tt
      - 2
-     - 338
+     - 290
 
-The runs add up to 5429 s, or 90 minutes of CPU, against the budget of 2 CPU hours. The longest
-single run was channel_cal at 615 s, against the 20 minutes allowed. ``.ci/run`` took 15 min 45 s
-of wall time on eight cores, with 89.4 minutes of user and 1.3 minutes of system time, against 30
-minutes. On a two-core machine the same work would take about 45 minutes of wall time plus the
+The runs add up to 6098 s, or 102 minutes of wall time summed over runs (the flow's OpenROAD run uses more than one thread, so its CPU time is above its wall time, about 255 s against 170 s in an earlier run, which puts the whole near 104 CPU minutes), against the budget of 2 CPU hours. The longest
+single run was 635 s, against the 20 minutes allowed. ``.ci/run`` took about 20 minutes
+of wall time on eight cores (15:18 to 15:38 UTC). On a two-core machine the same work would take about 51 minutes of wall time plus the
 tail of its longest run, under the 75 minutes planned. DRC, LVS and extraction of both drawn blocks
 take under 20 s, and the controller checks and the fit tests under 20 s together.
 

@@ -3,15 +3,16 @@
 # Usage: tclsh leccount_run_times.tcl FOLDER [FOLDER ...]
 # Each run folder holds run.log.cmd, written as the run starts, and run.log,
 # written until it ends, so the span of their times is the run's wall time.
-# With one ngspice thread a run, that is close to its CPU time.
+# With one ngspice thread a run, that is close to its CPU time. A command bench
+# (model, ctrl, flow) writes command.log.cmd and command.log in the same way.
 
 proc collect {folder} {
     set runs {}
-    foreach command [exec find $folder -name run.log.cmd] {
+    foreach command [exec find $folder ( -name run.log.cmd -o -name command.log.cmd )] {
         set run [file dirname $command]
-        set log [file join $run run.log]
+        set log [file rootname $command]
         if {![file exists $log]} {
-            error "run $run has no run.log"
+            error "run $run has no [file tail $log]"
         }
         set seconds [expr {[file mtime $log] - [file mtime $command]}]
         set bench [file tail [file dirname $run]]

@@ -30,8 +30,9 @@ blocks extracted (capacitance only), with the bank as its schematic and the esti
 top-level wires between the blocks. signoff marks such a figure "on the schematic" because the bank
 is not drawn. Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this
 project on 2026-12-22 (eight cores), unless a row names another run. In that run the configuration
-of the channel ended SIGNOFF OPEN, with 12 of its 19 rows met, the seven rows of the model and the
-controller on the pending list and the planted fault caught. The drawn clamp and integrator each
+of the channel ended SIGNOFF OPEN, with all 19 of its rows met, two of its three planted faults
+caught, and the force-switch fault on the pending list: its model run at tt stops on a negative
+dead time, because of the slow-ramp restore that is also listed there. The drawn clamp and integrator each
 ended SIGNOFF PASS in their own configurations, with DRC, LVS, their row and their planted layout
 fault.
 
@@ -42,19 +43,20 @@ fault.
 | charge_spread | sigma/mean at most 2% | 1.36% (Q 105.4 fC mean, 30 samples) | met, extracted |
 | wakeup | at most 10 us | 6.7 / 7.0 (tt), 8.6 / 8.9 (ss_cold), 4.4 / 5.1 (ff_hot) us at 100 nA / 2 uA | met |
 | active_current | at most 80 uA | 17.0 uA at 100 nA, 23.2 uA at 2 uA | met |
-| powerdown_current | at most 1 uA | 0.164 uA | met |
-| model_accuracy, model_agreement | at most 2% | not built | pending |
+| powerdown_current | at most 1 uA | 0.164 uA (logic leakage printed beside it: 4.42 uA) | met |
+| model_accuracy | at most 2% | 0.35% (tt), 0.49% (ss_cold), 0.89% (ff_hot) | met |
+| model_agreement | at most 2% | 0.03% (tt) | met |
 | function_typical | at most 2% | 0.36% for device 3 at 1 uA, through Q = 105.3 fC and td = 4.5 ns fitted from the reset edges at 200 nA and 2 uA | met |
 | function | at most 1 count | 0 counts at every corner | met |
 | function_live | 150 to 241 resets | 180 (tt), 201 (ss_cold), 167 (ff_hot) | met |
 | equilibrium_escape | at least 4 pulses | 6 at every corner and current, after kicks of 0.83 to 0.89 mV | met |
 | clamp_stability | at least 45 deg | 53.6 (tt), 58.3 (ss_cold), 49.1 (ff_hot) deg, worst of both paths | met |
 | amp_startup | at most 10 us | 7.1 (tt), 9.3 (ss_cold), 5.3 (ff_hot) us | met |
-| ctrl_bench, ctrl_reset | 0 | not built around the model | pending |
-| flow_setup, flow_hold, flow_routed | 0 or more slack, 0 violations | not run | pending |
+| ctrl_bench, ctrl_reset | 0 | 0 failed checks, 0 unknown outputs (RTL and gate netlist) | met |
+| flow_setup, flow_hold, flow_routed | 0 or more slack, 0 violations | 27.17 ns, 0.096 ns, 0 | met |
 | clamp_drain_error (clamp alone) | within 15 mV | -0.03 / -0.12 (tt), -0.34 / -0.45 (ss_cold), 0.34 / 0.19 (ff_hot) mV at 100 nA / 2 uA, without mismatch | met, extracted |
 | integ_residual (integrator alone) | at most 1% | 0.23% (tt), 0.35% (ss_cold), 0.27% (ff_hot) | met, extracted |
-| residual_50n (stretch) | at most 1% | 0.14% to 0.56%, but 1.17% at ff_hot and 85 C | missed (stretch) |
+| residual_50n (stretch) | at most 1% | 0.12% to 2.78%, the worst at tt and -40 C | missed (stretch) |
 | input_noise (stretch) | at most 0.5 pA/rtHz | 0.0055 (tt), 0.0053 (ss_cold), 0.015 (ff_hot) pA/rtHz, estimated from .noise | met |
 
 The figures of the two blocks alone come from their own configurations in the same run. Printed
