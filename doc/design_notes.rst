@@ -509,8 +509,9 @@ Negative dead time in the model
    gave the 100 nA point a dead time of -2.7 ns, and the negative delay stalled Icarus, so the
    faults check failed. The model testbench now averages eight periods a current in its transfer
    run, fails when a dead time is not positive, and the model rejects such a table.
-   Averaging did not remove it: in the clean-clone run of dfd87f9 and in a scratch run of the
-   planted copy at tt, the 100 nA period read 1045.9 ns against 1055.1 ns unplanted, with the ramp
-   time over the fixed span unchanged (348.5 ns), and the dead time came out at -2.5 ns. The
+   Averaging did not remove it: the clean-clone run of dfd87f9 and a scratch run of the planted
+   copy at tt both stopped on a dead time of -2.5 ns at 100 nA. In the scratch run the 100 nA period
+   read 1045.9 ns against 1055.1 ns unplanted, with the ramp time over the fixed span unchanged
+   (348.5 ns). The
    model run now stops there with that message, so model_accuracy has no value at tt and the
    fault stays open in ``signoff/pending`` until the slow-ramp restore is fixed.

@@ -2,7 +2,7 @@ Run times
 =========
 
 The table below gives the wall time of every ngspice run and of every command testbench (model, ctrl, flow) of the ``signoff run`` of ``.ci/run`` on a
-clean clone on 2026-12-22 (commit following dfd87f9, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
+clean clone on 2026-12-22 (commit 89759ca, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
 thread, so its wall time is close to its CPU time, although eight ran at once on the eight cores.
 The times are to the second, from the files that signoff writes as a run starts and ends, and were
 tabulated by ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
