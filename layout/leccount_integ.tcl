@@ -333,48 +333,73 @@ proc pin {name layer x y number} {
 }
 
 # set the sizes, with widths per finger
+set size(N0) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P0) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
 set size(N1) {sky130_fd_pr__nfet_g5v0d10v5 10 0.5 1}
 set size(P1) {sky130_fd_pr__pfet_01v8_lvt 4 0.5 1}
 set size(P14) {sky130_fd_pr__pfet_01v8 4 0.25 1}
+set size(P16) {sky130_fd_pr__pfet_01v8_lvt 2 0.35 1}
+set size(N16) {sky130_fd_pr__nfet_g5v0d10v5 0.42 2 1}
+set size(N17) {sky130_fd_pr__nfet_01v8 1 0.25 1}
+set size(N18) {sky130_fd_pr__nfet_01v8 1 0.15 1}
+set size(P17) {sky130_fd_pr__pfet_01v8 0.42 0.25 1}
+set size(N21) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P21) {sky130_fd_pr__pfet_01v8 0.42 0.25 1}
+set size(N24) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P24) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
+set size(N10) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(P10) {sky130_fd_pr__pfet_01v8 2 0.25 1}
-set size(P11) {sky130_fd_pr__pfet_01v8_lvt 1 0.5 1}
+set size(N11) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(N12) {sky130_fd_pr__nfet_01v8 0.42 2 1}
+set size(P12) {sky130_fd_pr__pfet_01v8 0.42 1 1}
+set size(N13) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P13) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
 set size(N2) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
-set size(N3) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(P2) {sky130_fd_pr__pfet_01v8_lvt 0.42 1.5 1}
-set size(P3) {sky130_fd_pr__pfet_01v8 0.42 0.25 1}
 set size(C2) {sky130_fd_pr__pfet_01v8 1 0.5 1}
-set size(N4) {sky130_fd_pr__nfet_01v8 0.84 0.15 1}
-set size(P4) {sky130_fd_pr__pfet_01v8 1.68 0.25 1}
+set size(N3) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P3) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
+set size(N4) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P4) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
+set size(N7) {sky130_fd_pr__nfet_01v8 1.68 0.25 1}
+set size(N8) {sky130_fd_pr__nfet_01v8 1.68 0.15 1}
+set size(P7) {sky130_fd_pr__pfet_01v8 1.68 0.25 1}
+set size(P8) {sky130_fd_pr__pfet_01v8 1.68 0.25 1}
 set size(N5) {sky130_fd_pr__nfet_01v8 3 0.15 1}
 set size(P5) {sky130_fd_pr__pfet_01v8 3 0.25 1}
-set size(P12) {sky130_fd_pr__pfet_01v8 2.5 0.5 2}
-set size(P13) {sky130_fd_pr__pfet_01v8 2.5 0.5 2}
+set size(P22) {sky130_fd_pr__pfet_01v8 2.5 0.5 2}
+set size(P23) {sky130_fd_pr__pfet_01v8 2.5 0.5 2}
 set size(N6) {sky130_fd_pr__nfet_01v8 1 0.15 1}
-set size(N7) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(N9) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 set size(P6) {sky130_fd_pr__pfet_01v8 2 0.25 1}
-set size(P7) {sky130_fd_pr__pfet_01v8 2 0.25 1}
-set size(P15) {sky130_fd_pr__pfet_01v8 1.6 1.25 1}
-set size(N8) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
-set size(P8) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
-set size(N9) {sky130_fd_pr__nfet_01v8 1 0.15 1}
 set size(P9) {sky130_fd_pr__pfet_01v8 2 0.25 1}
-set size(C1) {4.7 4.7}
+set size(P15) {sky130_fd_pr__pfet_01v8 1.6 1.25 1}
+set size(N19) {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
+set size(P19) {sky130_fd_pr__pfet_01v8 0.84 0.25 1}
+set size(N20) {sky130_fd_pr__nfet_01v8 1 0.15 1}
+set size(P20) {sky130_fd_pr__pfet_01v8 2 0.25 1}
+set size(C1) {3.8 3.8}
 
 # set the channel
 set pitch 0.8
 set upper_rows 7
-set lower_rows 1
+set lower_rows 3
 
 # set the rows
-# The thick-oxide detector device stands between the pfets on either side of
-# x and n1, and each nfet sits under the pfet it pairs with, to keep both short.
+# The two thick-oxide devices on x stand between the pfets on either side, and
+# each nfet sits under the pfet it pairs with, to keep both short. Where an nfet
+# has no partner of its own gate, it takes a space left after a pfet.
 set gap 0.2
 set well_gap 1.5
-set before {P12 P13 P15 P14 P1}
-set after {P11 P3 P10 P2 C2 P4 P5 P7 P6 P8 P9}
+set before {P22 P23 P15 P14 P1 P16}
+set detectors {N1 N16}
+set after {P17 P21 P24 P10 P12 P13 P0 P2 C2 P3 P4 P7 P8 P5 P6 P9 P19 P20}
 set pfets [concat $before $after]
-set nfets {N2 N3 N4 N5 N6 N7 N8 N9}
-array set partner {N2 P3 N3 P2 N4 P4 N5 P5 N6 P7 N7 P6 N8 P8 N9 P9}
+set nfets {N18 N17 N21 N24 N10 N11 N12 N13 N0 N2 N3 N4 N7 N8 N5 N9 N6 N19 N20}
+array set partner {N18 {P17 0} N17 {P17 2.5} N21 {P21 0} N24 {P24 0} N10 {P10 0}
+    N11 {P10 2.4} N12 {P12 0} N13 {P13 0} N0 {P0 0} N2 {P2 0} N3 {P3 0} N4 {P4 0}
+    N7 {P7 0} N8 {P8 0} N5 {P5 0} N9 {P6 0} N6 {P9 0} N19 {P19 0} N20 {P20 0}}
+array set space {P17 2.5 P10 3.4}
 
 # place the channel
 set nfet_top 0.0
@@ -385,7 +410,7 @@ foreach name $nfets {
 set channel [expr {$nfet_top + 0.5}]
 set channel_top [expr {$channel + $pitch * ($lower_rows + $upper_rows - 1) + 0.5}]
 
-# place the pfets and the detector device
+# place the pfets and the detector devices
 set tallest 0.0
 foreach name $pfets {
     lassign $size($name) model w l nf
@@ -400,15 +425,21 @@ foreach name $before {
 set well_left_end [expr {$left - $gap}]
 set left [expr {$left - $gap + $well_gap}]
 set detector_left $left
-set left [expr {[transistor N1 {*}$size(N1) n $left "" 0.0] + $well_gap}]
-# Take the detector device's terminals to the upper tracks, with the pfets it
-# meets, which saves x and n1 a second track.
-set device(N1,kind) p
+# Take the detector devices' terminals to the upper tracks, with the pfets they
+# meet, which saves x a second track.
+foreach name $detectors {
+    set left [expr {[transistor $name {*}$size($name) n $left "" 0.0] + 0.5}]
+    set device($name,kind) p
+}
+set left [expr {$left - 0.5 + $well_gap}]
 set detector_right [expr {$left - $well_gap}]
 set well_right_start $left
 foreach name $after {
     set device($name,left) $left
     set left [expr {[transistor $name {*}$size($name) p $left $channel_top $prail] + $gap}]
+    if {[info exists space($name)]} {
+        set left [expr {$left + $space($name)}]
+    }
 }
 set pfet_right [expr {$left - $gap}]
 
@@ -417,14 +448,23 @@ set pfet_right [expr {$left - $gap}]
 # that the pair shares, run straight up to the partner's tracks.
 set left $detector_right
 foreach name $nfets {
-    set right [transistor $name {*}$size($name) n [list gate [lindex $device($partner($name),gate) 0]] \
-        [expr {$channel - 0.5}] 0.0]
+    lassign $partner($name) above offset
+    set gate_x [expr {[lindex $device($above,gate) 0] + $offset}]
+    set right [transistor $name {*}$size($name) n [list gate $gate_x] [expr {$channel - 0.5}] 0.0]
     if {$device($name,left) < $left} {
-        error "$name overlaps its left neighbour"
+        error "$name overlaps its left neighbour by [expr {$left - $device($name,left)}] um"
     }
     set left [expr {$right + $gap}]
 }
 set nfet_right [expr {$left - $gap}]
+
+# wire the power-down complement
+tie N0 0
+wire N0 1 pdb p
+wire N0 g pd p
+tie P0 0
+wire P0 1 pdb
+wire P0 g pd
 
 # wire the detector
 tie N1 0
@@ -437,92 +477,150 @@ wire P1 0 v1
 wire P1 1 n1
 wire P1 g x
 
-# wire the latch
-tie P10 0
-wire P10 1 k1
-wire P10 g pd
-wire P11 0 k1
-wire P11 1 n1
-wire P11 g h
+# wire the restore detector
+tie P16 0
+wire P16 1 r
+wire P16 g x
+wire N16 0 r1
+wire N16 1 r
+wire N16 g x
+wire N17 0 r1
+wire N17 1 r2
+wire N17 g q
+tie N18 0
+wire N18 1 r2
+wire N18 g pdb p
+tie P17 0
+wire P17 1 r
+wire P17 g pdb
 
-# wire the hold timer
+# wire the restore edge
+tie N21 0
+wire N21 1 rn p
+wire N21 g r p
+tie P21 0
+wire P21 1 rn
+wire P21 g r
+tie N24 0
+wire N24 1 rs p
+wire N24 g rn p
+tie P24 0
+wire P24 1 rs
+wire P24 g rn
+
+# wire the latch
+tie N10 0
+wire N10 1 qb
+wire N10 g n1
+tie P10 0
+wire P10 1 qb
+wire P10 g rs
+tie N11 0
+wire N11 1 qb
+wire N11 g pd
+tie N12 0
+wire N12 1 qb p
+wire N12 g q p
+tie P12 0
+wire P12 1 qb
+wire P12 g q
+tie N13 0
+wire N13 1 q p
+wire N13 g qb p
+tie P13 0
+wire P13 1 q
+wire P13 g qb
+
+# wire the release timer
 tie N2 0
 wire N2 1 h p
-wire N2 g n1 p
-tie N3 0
-wire N3 1 h
-wire N3 g pd p
+wire N2 g q p
 tie P2 0
-wire P2 1 g2
-wire P2 g pd
-wire P3 0 g2
-wire P3 1 h
-wire P3 g n1
+wire P2 1 h
+wire P2 g q
 tie C2 0
 tie C2 1
 wire C2 g h
-
-# wire the stack driver
+tie N3 0
+wire N3 1 hb p
+wire N3 g h p
+tie P3 0
+wire P3 1 hb
+wire P3 g h
 tie N4 0
 wire N4 1 ha p
-wire N4 g h p
+wire N4 g hb p
 tie P4 0
 wire P4 1 ha
-wire P4 g h
+wire P4 g hb
+
+# wire the stack gate
+wire N7 0 gb p
+wire N7 1 gn
+wire N7 g qb p
+wire N8 0 gn
+tie N8 1
+wire N8 g ha p
+tie P7 0
+wire P7 1 gb
+wire P7 g qb
+tie P8 0
+wire P8 1 gb
+wire P8 g ha
 tie N5 0
 wire N5 1 g p
-wire N5 g ha p
+wire N5 g gb p
 tie P5 0
 wire P5 1 g
-wire P5 g ha
+wire P5 g gb
 
 # wire the reset stack
-tie P12 0
-tie P12 2
-wire P12 1 s1
-wire P12 g g
-wire P13 0 s1
-wire P13 2 s1
-wire P13 1 x
-wire P13 g g
+tie P22 0
+tie P22 2
+wire P22 1 s1
+wire P22 g g
+wire P23 0 s1
+wire P23 2 s1
+wire P23 1 x
+wire P23 g g
 
 # wire the pulse gate
-tie N6 0
-wire N6 1 p0 p
-wire N6 g g p
-tie N7 0
-wire N7 1 p0
-wire N7 g pd p
+tie N9 0
+wire N9 1 p0
+wire N9 g pd p
 tie P6 0
 wire P6 1 p2
 wire P6 g pd
-wire P7 0 p2
-wire P7 1 p0
-wire P7 g g
+tie N6 0
+wire N6 1 p0 p
+wire N6 g g p
+wire P9 0 p2
+wire P9 1 p0
+wire P9 g g
 
 # wire the charge cancel and output buffer
 wire P15 0 x
 wire P15 1 x
 wire P15 g p0
-tie N8 0
-wire N8 1 p1 p
-wire N8 g p0 p
-tie P8 0
-wire P8 1 p1
-wire P8 g p0
-tie N9 0
-wire N9 1 pulse p
-wire N9 g p1 p
-tie P9 0
-wire P9 1 pulse
-wire P9 g p1
+tie N19 0
+wire N19 1 p1 p
+wire N19 g p0 p
+tie P19 0
+wire P19 1 p1
+wire P19 g p0
+tie N20 0
+wire N20 1 pulse p
+wire N20 g p1 p
+tie P20 0
+wire P20 1 pulse
+wire P20 g p1
 
 # place the capacitor over the reset stack
 # Its bottom plate keeps 1.2 um above the top track, as the MIM rules ask of
 # unrelated metal3.
 lassign $size(C1) cap_w cap_l
 set plate_half [expr {($cap_w + 1.86) / 2.0}]
-set cap_x [expr {$device(P12,left) + $plate_half}]
+set cap_x [expr {$device(P22,left) + $plate_half}]
 set cap_y [expr {$channel_top + 1.2 + ($cap_l + 0.4) / 2.0}]
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
 box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
