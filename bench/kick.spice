@@ -20,23 +20,26 @@ Rpd pd_source pd 50
 Ikick xchan.xcore.x 0 pulse(0 {kick_charge / 1n} 5n 100p 100p 0.9n 1)
 .options method=gear
 
-* At reltol 1e-3 the pulse count moved by one at ss_cold.
-.options reltol=1e-4
+* Resolve the reset event, so that a restore is never cut short by a long step.
+.options reltol=1e-5
 
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
 Vupper upper 0 {vdd - 0.15}
+Vfull full 0 {vdd - 0.02}
 Vlower lower 0 {vdd - 0.55}
 Vnominal nominal 0 {iin}
 
 .control
-save v(pulse) v(mid) v(upper) v(lower) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g)
+save v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(xchan.xcore.xinteg.q)
 
 * find the equilibrium
+* It lies on the latch's metastable branch, with the latch and the stack half on.
 op
 let x_op = v(xchan.xcore.x)
 let gate_op = v(xchan.xcore.xinteg.g)
-echo "operating point: x $&x_op V, stack gate $&gate_op V"
+let latch_op = v(xchan.xcore.xinteg.q)
+echo "operating point: x $&x_op V, stack gate $&gate_op V, latch $&latch_op V"
 
 * 0.1 fC is 1 mV on about 100 fF
 set kick_c = 1e-16
@@ -47,11 +50,11 @@ set current = "$&current"
 let period = 100e-15 / current + 8e-9
 let stop = 6 * period
 set stop_value = "$&stop"
-let step = period / 100
+let step = period / 400
 set stop = "$&stop"
 set step = "$&step"
 
-* count pulses after a kick either way, then with none
+* count full restores after a kick either way, then with none
 set least = 1000
 set largest = 0
 foreach sign 1 -1 0
@@ -60,11 +63,27 @@ foreach sign 1 -1 0
   alterparam kick_charge = $charge
   reset
   tran $step $stop
-  let high = v(pulse) gt v(mid)
+  let high = (v(pulse) gt v(mid)) * (time lt ($stop_value - 20e-9))
   let last = length(high) - 1
   let before = last - 1
   let rises = high[1,$&last] gt high[0,$&before]
-  let pulses = floor(mean(rises) * length(rises) + 0.5)
+  let resets = floor(mean(rises) * length(rises) + 0.5)
+
+  * keep the resets that bring x back within 20 mV of vdda while the stack is on
+  let restoring = v(xchan.xcore.x) * (v(xchan.xcore.xinteg.g) lt v(mid))
+  let pulses = 0
+  let number = 1
+  while number le resets
+    set number = "$&number"
+    meas tran t_set when v(pulse)=v(mid) rise=$number
+    let t_end = t_set + 15e-9
+    meas tran x_top max restoring from=$&t_set to=$&t_end
+    if x_top gt (v(full)[0])
+      let pulses = pulses + 1
+    end
+    unlet t_set t_end x_top
+    let number = $number + 1
+  end
 
   * take the capacitance on x from a ramp in the second half
   if $sign eq 1
@@ -78,13 +97,13 @@ foreach sign 1 -1 0
   end
 
   if $sign eq 0
-    echo "no kick: $&pulses pulses in six periods"
+    echo "no kick: $&pulses full restores in six periods"
     set rest_pulses = "$&pulses"
   else
     meas tran t_pulse when v(pulse)=v(mid) rise=1
     let first_ns = t_pulse * 1e9
     let kick_mv = $kick_c / $c_x * 1000
-    echo "kick of $&kick_mv mV, sign $sign: first pulse at $&first_ns ns, $&pulses pulses in six periods"
+    echo "kick of $&kick_mv mV, sign $sign: first pulse at $&first_ns ns, $&pulses full restores in six periods"
     let least = $least
     if pulses lt least
       set least = "$&pulses"
