@@ -69,8 +69,10 @@ crossings: build
 	mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) clamp loop --corner $(CROSSINGS) --at iin=1e-7,2e-6 --samples 0 -j 2 \
 		--out build/crossings/clamp > build/crossings/clamp.log 2>&1; status=$$?; cat build/crossings/clamp.log; exit $$status
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown --corner $(CROSSINGS) --samples 0 -j 2 \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown thresholds --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out build/crossings/integ > build/crossings/integ.log 2>&1; status=$$?; cat build/crossings/integ.log; exit $$status
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) integ_modes --corner $(CROSSINGS) --at iin=1e-7,2e-6 --samples 0 -j 2 \
+		--out build/crossings/modes > build/crossings/modes.log 2>&1; status=$$?; cat build/crossings/modes.log; exit $$status
 
 # Draw every block in layout/ with Magic and render a picture of each.
 .PHONY: layout

@@ -14,8 +14,8 @@ Xclamp vdda 0 vd sense force x sel_ref pd leccount_clamp
 Xinteg vdda 0 x pd pulse leccount_integ
 Vx x 0 {vdd - 0.45}
 
-* start with the detector released, as it is once x has been restored
-.nodeset v(xinteg.n1)=0 v(xinteg.h)={vdd}
+* start with the reset latch clear and the stack released, as once x has been restored
+.nodeset v(xinteg.n1)=0 v(xinteg.q)=0 v(xinteg.qb)={vdd} v(xinteg.h)={vdd}
 
 .param sel_ref_level={vdig} sel3_level=0
 .include bench/leccount_select.spice
