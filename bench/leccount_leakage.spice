@@ -12,10 +12,8 @@ Vsvt vg_svt 0 0
 Xbank vdda 0 vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd force sense leccount_bank
 Xclamp vdda 0 vd sense force x sel_ref pd leccount_clamp
 Xinteg vdda 0 x pd pulse leccount_integ
-Vx x 0 {vdd - 0.45}
+Vx x 0 pwl(0 {vdd} 100n {vdd} 200n {vdd - 0.45})
 
-* start with the reset latch clear and the stack released, as once x has been restored
-.nodeset v(xinteg.n1)=0 v(xinteg.q)=0 v(xinteg.qb)={vdd} v(xinteg.h)={vdd}
 
 .param sel_ref_level={vdig} sel3_level=0
 .include bench/leccount_select.spice
@@ -23,11 +21,18 @@ Vpd pd_source 0 0
 Rpd pd_source pd 50
 
 .control
-* take the leakage at the operating point, where no capacitor carries current
-op
-let leakage_pa = (-i(vx) - i(viref)) * 1e12
-let pin_error_mv = (v(iref) - v(vd)) * 1000
-let stack_off_mv = (v(xinteg.g) - v(vdda)) * 1000
+* take the leakage once x is held still, where no capacitor carries current
+* x starts at vdda, where the reset latch is clear, and steps down to the middle of its
+* ramp, so the latch stays clear as it does while converting.
+tran 2n 5u
+meas tran x_current avg i(vx) from=4u to=5u
+meas tran iref_current avg i(viref) from=4u to=5u
+meas tran pin avg v(iref) from=4u to=5u
+meas tran gate min v(xinteg.g) from=4u to=5u
+meas tran top max v(vdda) from=4u to=5u
+let leakage_pa = (-x_current - iref_current) * 1e12
+let pin_error_mv = (pin - v(vd)[0]) * 1000
+let stack_off_mv = (gate - top) * 1000
 echo "leakage_pa = $&leakage_pa"
 echo "pin_error_mv = $&pin_error_mv"
 echo "stack_off_mv = $&stack_off_mv"
