@@ -129,6 +129,68 @@ Integrator
 
 The entries of the rework come first, then those of the first cut.
 
+Reset latch
+~~~~~~~~~~~
+
+Reset held by a timer
+   The reset used to hold the stack on for a time set by a weak pull-up on h, starting from wherever
+   h stood. A reset that left h partly discharged released the stack early, with x anywhere between
+   1.06 and 1.78 V, and the detector's keeper and the stack could regulate x near the threshold on
+   slow ramps. The reset is now a latch: the detector sets it, a second detector on x clears it
+   once x has risen above a restore threshold, and a timer that starts from the latch output at a
+   full rail delays the release. In power-down the latch is held set and the restore detector is
+   cut.
+
+Restore threshold
+   A skewed inverter on x follows vdda less its own threshold, so a plain one crosses too low at
+   ss, -40 C, 1.62 V and too close to vdda at ff, 125 C, 1.98 V. A scan of seven pairs over
+   process, -40 to 125 C and 1.62 to 1.98 V (scratch DC runs) gave a pfet_01v8_lvt of 2/0.35 um
+   against a thick-oxide nfet of 0.42/2 um at least 0.20 V above the detector and at least 0.18 V
+   below vdda everywhere; with the nfet at 0.42/5 um it came within 0.08 V of vdda at ff, 125 C,
+   1.62 V. The pair adds 2.7 to 5.9 fF of gate capacitance to x (``thresholds``). Its pull-down
+   conducts only while the latch is set, so x passing slowly through the threshold early in each
+   ramp draws no crowbar current.
+
+Slow clear of the latch
+   The restore detector's weak pull-down let its output fall over about 2 ns, and the clear pfet
+   (1/0.25 um) fought the latch's pull-down for another 1.5 ns (scratch runs of the schematic at
+   tt, 1 uA). Two small inverters now square the restore edge, and the latch's holding devices
+   are long (0.42/2 and 0.42/1 um), so that the set and the clear overpower them at once.
+
+Series pairs at minimum length in the layout
+   Two source and drain columns of a 0.15 um device are 0.44 um apart, too close for two via1 pads.
+   The series devices whose both columns are wired (the restore enable and the upper nfet of the
+   stack-gate nand) went to L = 0.25 um.
+
+Charge per count with the latch
+   The latch restores x fully at every corner, and the restore detector adds gate capacitance to x,
+   so with the 4.7 um capacitor Q rose by 6 to 23% over the first design on the schematic, the most
+   at ff and 125 C, where the old timer had released x about 75 mV short. The capacitor went to
+   3.8 um, which gives 105.3, 86.4 and 124.2 fC at tt, ss_cold and ff_hot (``transfer``, both blocks
+   extracted, scratch run of the latch's first drawn version).
+
+Dead time of the drawn latch
+   Extracted, td reads 7.2, 13.0 and 6.4 ns at tt, ss_cold and ff_hot (``transfer``, same run),
+   against 4.3, 9.1 and 4.0 ns for the timer. At ss_cold the restore detector's output, with about
+   10 fF of wiring on r and a weak thick-oxide pull-down, falls 4.9 ns after the pulse starts, the
+   clear takes 0.9 ns and the release timer and stack driver 3 ns more (scratch run of the extracted
+   integrator alone). td stays over its 8 ns budget at ss_cold and is listed in
+   ``signoff/pending``. A shorter restore path needs shorter wiring on r, q and qb, which the
+   hand-placed layout of the integrator is to give.
+
+Operating point on the latch's metastable branch
+   With current flowing, an operating point of the channel now lands with x near 1.42 V, the latch
+   half set and the restore detector at its threshold. A gear transient at reltol 1e-5 leaves it
+   within a few periods with or without a kick of 0.83 to 0.87 mV, and every reset after it brings
+   x back within 20 mV of vdda (``kick``, tt). The kick testbench counts only such full restores.
+
+Leakage run of the model
+   The model's leakage run took an operating point with x held at mid-ramp, and with the latch
+   there it landed at ff_hot with the latch set and the stack on, so x drew 100 uA. A DC sweep of x
+   down from vdda also jumped to the set state. The run now steps x down from vdda in a transient
+   and reads the current 4 us later, 1.39 nA at ff_hot (scratch run of ``model``).
+
+
 Equilibrium at the threshold
    The kick testbench lands on the operating point with x at the detector threshold (0.963, 0.963
    and 0.971 V at tt, ss_cold and ff_hot) and shows with no kick that a gear transient stays there
