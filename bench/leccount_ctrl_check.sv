@@ -124,6 +124,15 @@ module leccount_ctrl_check;
         counted_at_most[index % HISTORY] = at_most;
     endtask
 
+    // Deselect every path within a gate delay of pd rising
+    localparam realtime PD_GATE = 2.0;
+
+    always @(posedge pd) begin
+        #(PD_GATE);
+        if (pd === 1'b1 && {sel_ref, sel} != 0)
+            fail($sformatf("selection %b still driven %.1f ns after pd rose", {sel_ref, sel}, PD_GATE));
+    end
+
     // Events that start a blank
     localparam int EVENTS = 8;
     int unsigned event_cycle [EVENTS];
@@ -159,6 +168,11 @@ module leccount_ctrl_check;
 
     function automatic logic [8:0] decode(input logic [3:0] code);
         return (code <= 4'd8) ? 9'(1) << code : 9'd0;
+    endfunction
+
+    // A frame_cycles of 0 runs one-cycle frames, as 1 does
+    function automatic int frame_length();
+        return (frame_cycles == 0) ? 1 : int'(frame_cycles);
     endfunction
 
     function automatic int clip(input int value);
@@ -212,7 +226,7 @@ module leccount_ctrl_check;
             frames++;
             if (ovf) ovf_frames++;
             last_count = count;
-            floor = ((frame_cycles > BLANK) ? frame_cycles : BLANK) + frame_cycles;
+            floor = ((frame_length() > BLANK) ? frame_length() : BLANK) + frame_length();
 
             // Judge the blank from the last event before the window ends, because
             // a frame that closed before a pd pulse may still be given.
@@ -231,16 +245,16 @@ module leccount_ctrl_check;
                 if (first_gap < floor)
                     fail($sformatf("valid %0d cycles after %s, under the %0d cycles of blank and frame",
                                    first_gap, event_name[(latest - 1) % EVENTS], floor));
-            end else if (cycle - last_valid != frame_cycles) begin
+            end else if (cycle - last_valid != frame_length()) begin
                 fail($sformatf("valid %0d cycles after the previous one", cycle - last_valid));
             end
             valid_since_event = 1'b1;
             last_valid = cycle;
 
             // Compare with the pulses of the window
-            if (cycle >= frame_cycles + 4) begin
+            if (cycle >= frame_length() + 4) begin
                 window_end = cycle - 3;
-                window_start = window_end - frame_cycles;
+                window_start = window_end - frame_length();
                 lower = clip(int'(counted_surely[window_end % HISTORY])
                              - int'(counted_at_most[window_start % HISTORY]));
                 upper = clip(int'(counted_at_most[window_end % HISTORY])
@@ -291,7 +305,7 @@ module leccount_ctrl_check;
 
     task automatic wait_valid(output bit seen);
         int limit;
-        limit = 2 * ((frame_cycles > BLANK) ? frame_cycles : BLANK) + frame_cycles + 16;
+        limit = 2 * ((frame_length() > BLANK) ? frame_length() : BLANK) + frame_length() + 16;
         seen = 1'b0;
         repeat (limit) begin
             @(posedge clk);
@@ -525,6 +539,58 @@ module leccount_ctrl_check;
         report_frames();
         finish_case();
 
+        // Raise pd mid-frame with a device selected
+        start("pd rising mid-frame with device 3 selected at 10 MHz, frame 200", 100.0, 200, 4'd3);
+        wait_frames(2);
+        wait_cycles(60);
+        #(clk_period * 0.37);
+        pd = 1'b1;
+        wait_cycles(40);
+        #(clk_period * 0.37);
+        pd = 1'b0;
+        start_stats();
+        wait_frames(2);
+        report_gap();
+        report_frames();
+        finish_case();
+
+        // Pulse pd between two edges with a device selected
+        start("pd pulse of 20 ns with device 6 selected at 10 MHz, frame 200", 100.0, 200, 4'd6);
+        wait_frames(2);
+        wait_cycles(100);
+        #(clk_period * 0.4);
+        start_stats();
+        pd = 1'b1;
+        #20.0;
+        pd = 1'b0;
+        wait_frames(2);
+        report_gap();
+        report_frames();
+        finish_case();
+
+        // Hold a code for one clk edge around the frame end
+        // The code is sampled at the edge two before the frame end for the
+        // frame end to see it; the offsets cover three edges either side.
+        start("one-cycle code transients around the frame end at 10 MHz, frame 200", 100.0, 200, 4'd1);
+        wait_selected(9'b0_0000_0010);
+        wait_frames(1);
+        for (int offset = -3; offset <= 2; offset++) begin
+            wait_cycles(196 + offset);
+            #(clk_period * 0.37);
+            sel_code = 4'd4;
+            @(posedge clk);
+            #(clk_period * 0.37);
+            sel_code = 4'd1;
+            wait_valid(seen);
+            wait_cycles(2);
+            if ({sel_ref, sel} != 9'b0_0000_0010)
+                fail($sformatf("selection %b after a one-cycle code 4 at offset %0d", {sel_ref, sel}, offset));
+            wait_valid(seen);
+        end
+        $display("  device 1 kept through one-cycle codes at offsets -3 to 2");
+        report_frames();
+        finish_case();
+
         // Change the selection mid-frame
         start("selection change mid-frame at 10 MHz, frame 200", 100.0, 200, 4'd8);
         wait_frames(3);
@@ -560,6 +626,14 @@ module leccount_ctrl_check;
         wait_frames(2);
         if ({sel_ref, sel} != 0) fail("a path selected by code 12");
         report_frames();
+        finish_case();
+
+        // Run one-cycle frames with frame_cycles at 0
+        start("frame_cycles 0 at 10 MHz", 100.0, 0, 4'd7);
+        wait_frames(40);
+        report_gap();
+        report_frames();
+        if (frames < 40) fail($sformatf("%0d valid strobes in 40 frames of one cycle", frames));
         finish_case();
 
         // Run 30 MHz pulses on a 1 MHz clk
