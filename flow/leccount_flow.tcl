@@ -1,5 +1,7 @@
 # leccount controller flow
 
+source [file join [file dirname [file normalize [info script]]] .. scripts leccount_leakage.tcl]
+
 namespace eval ::leccount::flow {
     variable stages {synth floorplan place cts route finish}
     variable corners {slow fast}
@@ -183,6 +185,14 @@ proc ::leccount::flow::main {} {
     set route [parse_route [file join [dict get $flow LOG_DIR] 5_2_route.log]]
     set violations [expr {[dict get $route drc] + [dict get $route antenna]}]
     puts "flow: [dict get $route drc] routing and [dict get $route antenna] antenna violations"
+    # Measure the leakage of every routed instance at the fast corner and 125 C
+    puts "flow: counting the routed cells"
+    flush stdout
+    set ::env(LECCOUNT_ODB) [file join $results 6_final.odb]
+    set cells_log [file join $out cells.log]
+    run_logged $cells_log openroad -no_init -threads 1 -exit [file join $here leccount_cells.tcl]
+    ::leccount::leakage::measure $cells_log [file join $out leakage]
+
     puts [format "flow: %.0f s wall, %.0f s CPU" \
         [expr {([clock milliseconds] - $started) / 1000.0}] [cpu_seconds]]
 

@@ -59,6 +59,10 @@ proc ::leccount::fit::solve {points} {
     if {$charge <= 0} {
         error "fit gives a charge per count of $charge C; the ref periods do not fall with current"
     }
+    if {$dead <= 0} {
+        error "fit gives a dead time of [format %.4g [expr {$dead * 1e9}]] ns; a reset cannot take\
+            no time, so the ref periods are wrong"
+    }
     return [list $charge $dead]
 }
 
@@ -105,10 +109,38 @@ proc ::leccount::fit::report {path lowest_list} {
     }
 }
 
-# Run as a command: tclsh leccount_fit.tcl RECORD [NAME LOWEST_A ...]
+# Tabulate each current against its reading through the fit
+proc ::leccount::fit::table {path} {
+    set points [read_record $path]
+    lassign [solve $points] charge dead
+    set lines [list [format "fit through the two ref points: Q %.3f fC, td %.3f ns" \
+        [expr {$charge * 1e15}] [expr {$dead * 1e9}]]]
+    lappend lines [format "%-6s %16s %14s %10s" role pin_current_nA reading_nA error_pct]
+    foreach point [lsort -real -index 1 $points] {
+        lassign $point role current period
+        set reading [convert $charge $dead $period]
+        set error [format %.3f [expr {($reading - $current) / $current * 100.0}]]
+        if {$error == 0} {
+            set error 0.000
+        }
+        lappend lines [format "%-6s %16.3f %14.3f %10s" $role [expr {$current * 1e9}] \
+            [expr {$reading * 1e9}] $error]
+    }
+    return [join $lines "\n"]
+}
+
+# Run as a command: tclsh leccount_fit.tcl RECORD [NAME LOWEST_A ...], or
+# tclsh leccount_fit.tcl --table RECORD
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    if {[lindex $::argv 0] eq "--table" && [llength $::argv] == 2} {
+        if {[catch {puts [::leccount::fit::table [lindex $::argv 1]]} message]} {
+            puts stderr "leccount_fit: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $::argv] < 1 || [llength $::argv] % 2 != 1} {
-        puts stderr "usage: tclsh leccount_fit.tcl RECORD \[NAME LOWEST_A ...\]"
+        puts stderr "usage: tclsh leccount_fit.tcl RECORD \[NAME LOWEST_A ...\] | --table RECORD"
         exit 2
     }
     set names [lrange $::argv 1 end]

@@ -1,169 +1,377 @@
 # leccount controller leakage
 
 namespace eval ::leccount::leakage {
-    variable power_units {pW 1e-12 nW 1e-9 uW 1e-6 mW 1e-3 W 1.0}
+    variable process ff
+    variable temperature 125
+    variable supply 1.98
+    variable step_ns 1000
+    variable row_ns 50
+    variable edge_ns 0.1
+    variable power_ports {VGND VNB VPB VPWR}
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# Read each cell's leakage, the power unit, voltage and temperature of a Liberty file
-proc ::leccount::leakage::read_liberty {path} {
-    variable power_units
+proc ::leccount::leakage::read_text {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
-    set scale ""
-    set voltage ""
-    set temperature ""
-    set cell ""
+# Count the instances of each cell from the lines the cell dump prints
+proc ::leccount::leakage::read_cells {path} {
+    set counts [dict create]
+    foreach line [split [read_text $path] "\n"] {
+        if {![string match leccount_cells* $line]} {
+            continue
+        }
+        if {![regexp {^leccount_cells ([A-Za-z0-9_]+) ([1-9][0-9]*)$} [string trim $line] -> cell count]} {
+            error "$path: unparsed line '$line'"
+        }
+        if {[dict exists $counts $cell]} {
+            error "$path: $cell counted twice"
+        }
+        dict set counts $cell $count
+    }
+    if {![dict size $counts]} {
+        error "$path: no cell counts"
+    }
+    return $counts
+}
+
+# Read each subcircuit's ports and device count from the kit's cell SPICE
+proc ::leccount::leakage::read_subckts {paths} {
     set cells [dict create]
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        if {[regexp {^\s*leakage_power_unit\s*:} $line]} {
-            if {![regexp {:\s*"1([pnum]?W)"\s*;} $line -> unit]} {
-                error "$path:$row: unparsed leakage_power_unit: [string trim $line]"
+    foreach path $paths {
+        set text [regsub -all {\n\+} [read_text $path] " "]
+        set cell ""
+        foreach line [split $text "\n"] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
+                set cell $name
+                dict set cells $cell [dict create ports [regexp -all -inline {\S+} $ports] devices 0]
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                set cell ""
+            } elseif {$cell ne "" && [regexp -nocase {^[xmr]} $line]} {
+                dict with cells $cell { incr devices }
             }
-            set scale [dict get $power_units $unit]
-        } elseif {[regexp {^\s*nom_voltage\s*:} $line]} {
-            if {![regexp "^\\s*nom_voltage\\s*:\\s*($number)\\s*;\\s*\$" $line -> voltage]} {
-                error "$path:$row: unparsed nom_voltage: [string trim $line]"
+        }
+    }
+    if {![dict size $cells]} {
+        error "no subcircuits in $paths"
+    }
+    return $cells
+}
+
+# Read the direction of each cell's pins from the kit's LEF
+proc ::leccount::leakage::read_directions {path} {
+    set directions [dict create]
+    set macro ""
+    set pin ""
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
+            set pin ""
+        } elseif {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+        } elseif {$macro ne "" && $pin ne "" && [regexp {^\s*DIRECTION\s+(\S+)\s*;} $line -> direction]} {
+            dict set directions $macro $pin $direction
+        }
+    }
+    if {![dict size $directions]} {
+        error "$path: no pin directions"
+    }
+    return $directions
+}
+
+# Split a cell's signal ports into inputs and outputs
+proc ::leccount::leakage::signal_ports {cell ports directions} {
+    variable power_ports
+    set inputs {}
+    set outputs {}
+    foreach port $ports {
+        if {$port in $power_ports} {
+            continue
+        }
+        if {![dict exists $directions $cell $port]} {
+            error "$cell: no direction for pin $port"
+        }
+        switch -- [dict get $directions $cell $port] {
+            INPUT { lappend inputs $port }
+            OUTPUT { lappend outputs $port }
+            default { error "$cell: pin $port is [dict get $directions $cell $port]" }
+        }
+    }
+    return [list $inputs $outputs]
+}
+
+# Walk every input vector in Gray order twice, so that each flip-flop is
+# clocked with either data value before each of its states is sampled
+proc ::leccount::leakage::walk {inputs} {
+    set vectors {}
+    for {set pass 0} {$pass < 2} {incr pass} {
+        for {set k 0} {$k < (1 << $inputs)} {incr k} {
+            lappend vectors [expr {$k ^ ($k >> 1)}]
+        }
+    }
+    return $vectors
+}
+
+# Write the deck: each cell type on its own supply source, inputs walked
+proc ::leccount::leakage::write_deck {path cells counts directions subckt_files samples_path} {
+    variable process
+    variable temperature
+    variable supply
+    variable step_ns
+    variable edge_ns
+    variable row_ns
+    set lines [list "* leccount controller cell leakage" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"]
+    foreach file $subckt_files {
+        lappend lines ".include $file"
+    }
+    lappend lines ".temp $temperature"
+
+    # Use gear, because trapezoidal integration leaves the supply currents
+    # ringing from step to step long after the nodes have settled
+    lappend lines ".option method=gear"
+
+    set steps 1
+    set simulated {}
+    foreach cell [lsort [dict keys $counts]] {
+        if {[dict get $cells $cell devices] == 0} {
+            continue
+        }
+        lassign [signal_ports $cell [dict get $cells $cell ports] $directions] inputs outputs
+        set steps [expr {max($steps, 2 << [llength $inputs])}]
+        lappend simulated [list $cell $inputs $outputs]
+    }
+    if {![llength $simulated]} {
+        error "no cell with devices to simulate"
+    }
+
+    set index 0
+    set sources {}
+    foreach entry $simulated {
+        lassign $entry cell inputs outputs
+        set vectors [walk [llength $inputs]]
+        set nodes {}
+        foreach port [dict get $cells $cell ports] {
+            switch -- $port {
+                VGND - VNB { lappend nodes 0 }
+                VPB - VPWR { lappend nodes supply$index }
+                default { lappend nodes ${port}_$index }
             }
-        } elseif {[regexp {^\s*nom_temperature\s*:} $line]} {
-            if {![regexp "^\\s*nom_temperature\\s*:\\s*($number)\\s*;\\s*\$" $line -> temperature]} {
-                error "$path:$row: unparsed nom_temperature: [string trim $line]"
+        }
+        lappend lines "" "* $cell" "vsupply$index supply$index 0 $supply" \
+            "x$index [join $nodes] $cell"
+        for {set bit 0} {$bit < [llength $inputs]} {incr bit} {
+            set points {}
+            set level 0
+            for {set step 0} {$step < $steps} {incr step} {
+                set vector [lindex $vectors [expr {$step % [llength $vectors]}]]
+                set next [expr {(($vector >> $bit) & 1) ? $supply : 0}]
+                set start [expr {$step * $step_ns}]
+                if {$step == 0} {
+                    lappend points 0 $next
+                } elseif {$next != $level} {
+                    lappend points ${start}n $level [expr {$start + $edge_ns}]n $next
+                }
+                set level $next
             }
-        } elseif {[regexp {^\s*cell\s*\(} $line]} {
-            if {![regexp {^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} $line -> cell]} {
-                error "$path:$row: unparsed cell: [string trim $line]"
+            lappend points [expr {$steps * $step_ns}]n $level
+            lappend lines "v${index}_[lindex $inputs $bit] [lindex $inputs $bit]_$index 0 pwl([join $points])"
+        }
+        lappend sources vsupply$index
+        incr index
+    }
+
+    # Take the currents at a fixed step, so that each step's end is a row
+    lappend lines "" ".control" "set num_threads=1" "tran ${row_ns}n [expr {$steps * $step_ns}]n" "linearize" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $samples_path [join [lmap source $sources { string cat "i($source)" }]]" \
+        "quit" ".endc" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [list $steps [lmap entry $simulated { lindex $entry 0 }]]
+}
+
+# Average each source's current over the step ends, and over the rows four
+# row steps earlier
+proc ::leccount::leakage::average {path cells steps} {
+    variable number
+    variable step_ns
+    variable row_ns
+    set rows [lmap line [split [string trim [read_text $path]] "\n"] { string trim $line }]
+    set header [regexp -all -inline {\S+} [lindex $rows 0]]
+    if {[llength $header] != [llength $cells] + 1} {
+        error "$path: [expr {[llength $header] - 1}] columns, expected [llength $cells]"
+    }
+    set times {}
+    set values {}
+    foreach row [lrange $rows 1 end] {
+        set fields [regexp -all -inline {\S+} $row]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: unparsed row '$row'"
+        }
+        foreach field $fields {
+            if {![regexp "^$number\$" $field]} {
+                error "$path: not a number: '$field'"
             }
-        } elseif {[regexp {^\s*cell_leakage_power\s*:} $line]} {
-            if {![regexp "^\\s*cell_leakage_power\\s*:\\s*($number)\\s*;\\s*\$" $line -> value]} {
-                error "$path:$row: unparsed cell_leakage_power: [string trim $line]"
+        }
+        lappend times [lindex $fields 0]
+        lappend values [lrange $fields 1 end]
+    }
+
+    # Find the rows one and five row steps before each step's end
+    set rows_at [dict create]
+    for {set row 0} {$row < [llength $times]} {incr row} {
+        dict set rows_at [expr {round([lindex $times $row] * 1e12)}] $row
+    }
+    set late {}
+    set early {}
+    for {set step 1} {$step <= $steps} {incr step} {
+        foreach {offset list} [list $row_ns late [expr {5 * $row_ns}] early] {
+            set picoseconds [expr {round(($step * $step_ns - $offset) * 1e3)}]
+            if {![dict exists $rows_at $picoseconds]} {
+                error "$path: no row at [expr {$picoseconds / 1e3}] ns"
             }
-            if {$cell eq ""} {
-                error "$path:$row: cell_leakage_power outside a cell"
-            }
-            if {[dict exists $cells $cell]} {
-                error "$path:$row: second cell_leakage_power for $cell"
-            }
-            dict set cells $cell $value
+            lappend $list [dict get $rows_at $picoseconds]
         }
     }
 
-    if {$scale eq ""} { error "$path: no leakage_power_unit" }
-    if {$voltage eq ""} { error "$path: no nom_voltage" }
-    if {$voltage <= 0} { error "$path: nom_voltage $voltage is not positive" }
-    if {$temperature eq ""} { error "$path: no nom_temperature" }
-    if {![dict size $cells]} { error "$path: no cell_leakage_power" }
-    return [dict create scale $scale voltage $voltage temperature $temperature cells $cells]
+    # Supply sources deliver current, which ngspice gives as negative
+    set means [dict create]
+    set column 0
+    foreach cell $cells {
+        set late_sum 0.0
+        set early_sum 0.0
+        foreach row $late other $early {
+            set late_sum [expr {$late_sum - [lindex $values $row $column]}]
+            set early_sum [expr {$early_sum - [lindex $values $other $column]}]
+        }
+        incr column
+        if {$late_sum < 0} {
+            error "$cell: negative mean supply current [format %.4g [expr {$late_sum / $steps}]] A"
+        }
+        dict set means $cell [list [expr {$late_sum / $steps}] [expr {$early_sum / $steps}]]
+    }
+    return $means
 }
 
-# List the cell of every instance in a flat netlist from write_verilog -noexpr
-proc ::leccount::leakage::read_netlist {path} {
-    set channel [open $path r]
-    set text [read $channel]
+# Sum each cell type's mean current times its instance count, and check
+# that the sum read a little earlier in each step is within 1%
+proc ::leccount::leakage::total {counts means cells} {
+    set amperes 0.0
+    set earlier 0.0
+    dict for {cell count} $counts {
+        if {![dict exists $cells $cell]} {
+            error "cell $cell is not in the kit's cell SPICE"
+        }
+        if {[dict get $cells $cell devices] == 0} {
+            continue
+        }
+        if {![dict exists $means $cell]} {
+            error "cell $cell was not simulated"
+        }
+        lassign [dict get $means $cell] late early
+        set amperes [expr {$amperes + $count * $late}]
+        set earlier [expr {$earlier + $count * $early}]
+    }
+    if {abs($amperes - $earlier) > 0.01 * $amperes} {
+        error "leakage not settled: [format %.4g $earlier] A, then [format %.4g $amperes] A"
+    }
+    return $amperes
+}
+
+# Measure the leakage of every cell in a cell-count log into WORK
+proc ::leccount::leakage::measure {cells_log work} {
+    variable process
+    variable temperature
+    variable supply
+    variable step_ns
+    variable row_ns
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    set subckt_files [lsort [glob -directory [file join $library spice] *.spice]]
+    set work [file normalize $work]
+    file mkdir $work
+
+    puts "leakage: reading the cell counts, the kit's cell SPICE and LEF"
+    flush stdout
+    set counts [read_cells $cells_log]
+    set cells [read_subckts $subckt_files]
+    set directions [read_directions [file join $library lef sky130_fd_sc_hd.lef]]
+    dict for {cell count} $counts {
+        if {![dict exists $cells $cell]} {
+            error "cell $cell is not in the kit's cell SPICE"
+        }
+    }
+
+    set deck [file join $work leccount_leakage.spice]
+    set samples [file join $work leccount_leakage.txt]
+    file delete $samples
+    lassign [write_deck $deck $cells $counts $directions $subckt_files $samples] steps simulated
+    puts "leakage: simulating [llength $simulated] cell types over $steps input steps\
+        at $process, $temperature C, $supply V"
+    flush stdout
+    # Run in the work folder under the kit's own start-up settings, because
+    # without its compatibility mode the cells' devices are binned differently
+    set log [file join $work leccount_leakage.log]
+    set channel [open [file join $work .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set caller [pwd]
+    cd $work
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $caller
+    if {$failed && ![file exists $samples]} {
+        error "ngspice failed (see $log): $message"
+    }
+    set means [average $samples $simulated $steps]
+    set amperes [total $counts $means $cells]
+
+    # Write each cell type's share
+    set instances 0
+    set empty 0
+    set table [list [format "%-36s %6s %12s %12s" cell count mean_na total_na]]
+    dict for {cell count} $counts {
+        incr instances $count
+        if {[dict exists $means $cell]} {
+            set mean [lindex [dict get $means $cell] 0]
+            lappend table [format "%-36s %6d %12.4f %12.3f" $cell $count [expr {$mean * 1e9}] \
+                [expr {$count * $mean * 1e9}]]
+        } else {
+            incr empty $count
+            lappend table [format "%-36s %6d %12s %12s" $cell $count "no devices" 0]
+        }
+    }
+    set channel [open [file join $work leccount_leakage_cells.txt] w]
+    puts $channel [join $table "\n"]
     close $channel
 
-    set modules [regexp -all -line {^\s*module\s} $text]
-    if {$modules != 1} {
-        error "$path: $modules modules, expected one flat module"
-    }
-    if {![regexp -line {^\s*endmodule\s*$} $text]} {
-        error "$path: no endmodule"
-    }
-
-    set keywords {module endmodule input output inout wire reg assign supply0 supply1}
-    set instances {}
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        if {![regexp {^\s*([A-Za-z_\\][^\s(]*)\s+([^\s(]+)\s*\(\s*$} $line -> type name]} {
-            continue
-        }
-        if {$type in $keywords} {
-            continue
-        }
-        lappend instances $type
-    }
-    if {![llength $instances]} {
-        error "$path: no cell instances"
-    }
-    return $instances
-}
-
-# Sum the leakage current of the instances, in amperes
-proc ::leccount::leakage::current {liberty instances} {
-    set cells [dict get $liberty cells]
-    set power 0.0
-    foreach type $instances {
-        if {![dict exists $cells $type]} {
-            error "cell $type is not in the Liberty file"
-        }
-        set power [expr {$power + [dict get $cells $type]}]
-    }
-    return [expr {$power * [dict get $liberty scale] / [dict get $liberty voltage]}]
-}
-
-# Map the RTL to the library's cells with Yosys
-proc ::leccount::leakage::synthesise {rtl top liberty netlist log} {
-    set dont_use {-dont_use *probe* -dont_use *lpflow*}
-    set script [join [list \
-        "read_liberty -lib $liberty" \
-        "read_slang $rtl --top $top" \
-        "synth -top $top -flatten" \
-        "dfflibmap -liberty $liberty $dont_use" \
-        "abc -liberty $liberty $dont_use" \
-        "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO" \
-        "opt_clean -purge" \
-        "check -assert" \
-        "write_verilog -noexpr -noattr $netlist"] "; "]
-    if {[catch {exec yosys -q -l $log -p $script} message]} {
-        error "yosys failed (see $log): $message"
-    }
-}
-
-proc ::leccount::leakage::main {arguments} {
-    if {[llength $arguments] != 3} {
-        error "usage: tclsh leccount_leakage.tcl RTL LIBERTY WORK_FOLDER"
-    }
-    lassign $arguments rtl liberty_path work
-    foreach path [list $rtl $liberty_path] {
-        if {![file readable $path]} {
-            error "missing file $path"
-        }
-    }
-    file mkdir $work
-    set netlist [file join $work leccount_ctrl_cells.v]
-    set log [file join $work leccount_ctrl_yosys.log]
-
-    puts "leakage: synthesising $rtl to [file rootname [file tail $liberty_path]]"
-    synthesise $rtl leccount_ctrl $liberty_path $netlist $log
-
-    puts "leakage: reading the Liberty file"
-    set liberty [read_liberty $liberty_path]
-    set instances [read_netlist $netlist]
-    puts "leakage: summing [llength $instances] instances"
-    set amperes [current $liberty $instances]
-
-    set volts [dict get $liberty voltage]
-    set degrees [dict get $liberty temperature]
-    set gap ""
-    if {[info exists ::env(SIGNOFF_TEMP)] && [info exists ::env(SIGNOFF_VDD)]} {
-        set gap [format ", %g C cooler and %g V lower than the %s corner's %g C and %g V" \
-            [expr {$::env(SIGNOFF_TEMP) - $degrees}] [expr {$::env(SIGNOFF_VDD) - $volts}] \
-            [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "run"}] \
-            $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)]
-    }
+    puts "leakage: $instances instances of [dict size $counts] cell types, $empty of them fill\
+        and tap cells without devices; table in [file join $work leccount_leakage_cells.txt]"
     puts [format "ilogic_ua = %.4g" [expr {$amperes * 1e6}]]
-    puts [format "leakage: %s at %g C and %g V%s, from each cell's cell_leakage_power (the\
-        Liberty's average over input states), for the synthesised cells alone without the\
-        clock tree and the buffers that the flow adds" \
-        [file rootname [file tail $liberty_path]] $degrees $volts $gap]
+    puts "# ilogic_method = every instance of the routed controller (clock tree, fill and tap\
+        cells included), each cell type's supply current from the kit's cell SPICE in ngspice at\
+        $process, $temperature C and $supply V, averaged over a Gray-code walk through every\
+        input vector done twice (flip-flops clocked with either data value) and read $row_ns ns\
+        before the end of each $step_ns ns step, times its instance count; junction leakage is\
+        not included, because the kit's cell netlists carry no junction areas"
+    return $amperes
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::leccount::leakage::main $argv} message]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/leccount_leakage.tcl CELL_COUNT_LOG WORK_FOLDER"
+        exit 2
+    }
+    if {[catch {::leccount::leakage::measure {*}$argv} message]} {
         puts stderr "leakage: $message"
         exit 1
     }

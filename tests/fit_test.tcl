@@ -79,6 +79,8 @@ fails_with "two lines run together" {::leccount::fit::read_record [file join $he
 fails_with "period not a number" {::leccount::fit::read_record [file join $here cases garbled_text.txt]} "*not a positive number*"
 fails_with "unknown role" {::leccount::fit::read_record [file join $here cases bad_role.txt]} "*role*"
 fails_with "one ref point" {::leccount::fit::solve [::leccount::fit::read_record [file join $here cases one_ref.txt]]} "*two ref points*"
+fails_with "negative dead time" {::leccount::fit::solve [::leccount::fit::read_record [file join $here cases negative_dead_time.txt]]} "*dead time of -2 ns*"
+fails_with "zero dead time" {::leccount::fit::solve [::leccount::fit::read_record [file join $here cases zero_dead_time.txt]]} "*dead time of*"
 fails_with "period inside the dead time" {::leccount::fit::convert 100e-15 5e-9 4e-9} "*dead time*"
 set empty [file join $work empty.txt]
 close [open $empty w]
@@ -89,6 +91,12 @@ set command [list [info nameofexecutable] [file join $here .. scripts leccount_f
 catch {exec {*}$command [file join $here cases reference_periods.txt] residual_pct 9e-8} output
 check "command prints q_fc" {[string match "*q_fc = 100.0000*" $output]}
 check "command prints residual_pct" {[string match "*residual_pct = 0.0000*" $output]}
+catch {exec {*}$command --table [file join $here cases reference_periods.txt]} output
+check "table gives Q and td" {[string match "*Q 100.000 fC, td 5.000 ns*" $output]}
+check "table reads 100 nA with no error" {[regexp -line {^point +100\.000 +100\.000 +0\.000$} $output]}
+check "table lists five points" {[regexp -all -line {^(?:ref|point) } $output] == 5}
+set status [catch {exec {*}$command --table [file join $here cases negative_dead_time.txt]} output]
+check "table fails on a negative dead time" {$status != 0 && [string match "*dead time*" $output]}
 set status [catch {exec {*}$command [file join $here cases garbled_text.txt]} output]
 check "command fails on a garbled record" {$status != 0 && [string match "*not a positive number*" $output]}
 
