@@ -7,9 +7,23 @@ COSIM := build/cosim/leccount_cosim.vvp
 
 .PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
 
-# Convert six currents through the two-point fit at typical.
+# Stop early without the kit, except for the targets that do not use it
+KIT_FREE_GOALS := fit-test measure-test plots clean
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the SKY130 kit (sky130A), then run make again)
+endif
+endif
+
+# Convert six currents through the two-point fit at typical and tabulate the readings.
+TRANSFER_OUT := build/make/transfer
+TRANSFER_RECORD := $(TRANSFER_OUT)/spec/transfer/tt_temp_27.0/periods.txt
+
 all: build
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --at temp=27
+	rm -f $(TRANSFER_RECORD)
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --at temp=27 --out $(TRANSFER_OUT)
+	@echo "Six currents at tt and 27 C, read through the fit of the two ref points (transfer testbench):"
+	@tclsh scripts/leccount_fit.tcl --table $(TRANSFER_RECORD)
 
 # Count a frame with the controller at typical (about 6 minutes).
 count: build
@@ -97,7 +111,16 @@ RUN ?= build/signoff
 PLOTS_VENV := build/plots-venv
 MATPLOTLIB_VERSION := 3.11.2
 
-plots: $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION)
+# The plots need the build folder of a whole run of signoff/leccount.toml, which
+# 'signoff run signoff/leccount.toml' writes to build/signoff/leccount.
+plots:
+	@test -f $(RUN)/leccount/report.json || { \
+		echo "make plots reads the build folder of a whole sign-off run of signoff/leccount.toml,"; \
+		echo "and $(RUN)/leccount/report.json is missing. Make one with"; \
+		echo "  signoff run signoff/leccount.toml   (about 50 minutes on two cores)"; \
+		echo "or point RUN at the folder that holds such a run's leccount/ (make plots RUN=path)."; \
+		exit 1; }
+	$(MAKE) --no-print-directory $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION)
 	$(PLOTS_VENV)/bin/python scripts/leccount_plots.py $(RUN)/leccount doc
 
 $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION):

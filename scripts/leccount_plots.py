@@ -328,7 +328,9 @@ def supply_figures(spec):
             os.path.join(folder, "run.log"), "iactive_ua")
     folder = corner_folder(spec, "powerdown", "ff_hot")
     figures["ipd_ua"] = figure(os.path.join(folder, "run.log"), "ipd_ua")
-    figures["ilogic_ua"] = figure(os.path.join(folder, "post.log"), "ilogic_ua")
+    # The flow testbench measures the leakage on the routed controller
+    folder = corner_folder(spec, "flow", "tt")
+    figures["ilogic_ua"] = figure(os.path.join(folder, "command.log"), "ilogic_ua")
     for name, value in figures.items():
         report(f"supply: {name} = {value:g}")
     return figures
@@ -347,7 +349,7 @@ def plot_supply(figures, output):
     active.set_title("Converting, tt")
 
     names = ["ipd_ua", "ilogic_ua"]
-    bars = powerdown.bar(["Analog macro", "Controller\n(Liberty)"], [figures[name] for name in names],
+    bars = powerdown.bar(["Analog macro", "Controller\n(cell SPICE)"], [figures[name] for name in names],
                          color=[COLOURS["ff_hot"], "#888888"], width=0.5)
     powerdown.bar_label(bars, fmt="%.3f")
 
@@ -373,7 +375,9 @@ def main(arguments):
 
     try:
         if not os.path.isdir(spec):
-            raise PlotError(f"{spec}: no spec folder, so {build} is not a signoff build folder")
+            raise PlotError(f"{spec}: no spec folder, so {build} is not a signoff build folder;"
+                            " make one with 'signoff run signoff/leccount.toml' (about 50 minutes"
+                            " on two cores) and give its build folder as RUN")
         os.makedirs(output, exist_ok=True)
 
         # Read every record first
