@@ -5,10 +5,10 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
+.PHONY: all build test fit-test measure-test values-test datasheet pins ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
 
 # Stop early without the kit, except for the targets that do not use it
-KIT_FREE_GOALS := fit-test measure-test plots clean
+KIT_FREE_GOALS := fit-test measure-test values-test datasheet plots clean
 ifeq ($(strip $(PDK_ROOT)),)
 ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
 $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the SKY130 kit (sky130A), then run make again)
@@ -47,13 +47,27 @@ $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test measure-test cosim-smoke signoff
+test: build fit-test measure-test values-test cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
 
 measure-test:
 	tclsh tests/measure_test.tcl
+
+values-test:
+	tclsh tests/values_test.tcl
+
+# Renew the datasheet's characteristics, the README's results and the open items from
+# spec/values.csv, which scripts/leccount_values.tcl writes from a whole sign-off run:
+#   tclsh scripts/leccount_values.tcl --commit ID --date YYYY-MM-DD --cores N --out spec/values.csv \
+#       build/signoff/leccount build/signoff/leccount_clamp build/signoff/leccount_integ
+datasheet:
+	tclsh scripts/leccount_datasheet.tcl spec/values.csv doc/datasheet.rst README.md signoff/pending
+
+# Print the drawn blocks' areas and pin positions.
+pins: layout
+	$${PYTHON_EXE:-python3} scripts/layout_pins.py $(sort $(wildcard build/layout/*.gds))
 
 # Run the controller's testbench around the channel model, on the RTL and the gates (under a minute).
 ctrl-check:

@@ -7,7 +7,8 @@ leccount channel datasheet
    signoff sim signoff/leccount.toml: wakeup at every corner and both currents (wake_drain.txt).
    The model, powerdown and flow figures are from the clean-clone run that followed dfd87f9
    (error_pct 0.3462, 0.4935, 0.8944 at tt, ss_cold, ff_hot; period_error_pct 0.0300 at tt;
-   ilogic_ua 4.421; setup and hold slack). The die, cell count and utilisation of the controller
+   setup and hold slack). The controller's leakage (1.333 uA) is from signoff sim
+   signoff/leccount.toml flow at commit 059229a. The die, cell count and utilisation of the controller
    are from an earlier signoff sim signoff/leccount.toml flow. The device-path drain error is the figure
    recorded under Results in the project overview for clamp_device in
    signoff/crossings/leccount_crossings.toml. The plots are written by make plots.
@@ -234,6 +235,105 @@ current you measure (2.2 ms at 30 MHz, or about 3.7 ms at 2 uA with the typical 
 The count also sets the resolution of one reading: a 200 us frame holds about 190 resets at 100 nA,
 so a single count is about 0.5% of the reading there.
 
+Integration
+-----------
+
+Supplies
+~~~~~~~~
+
+The analog macro runs from vdda and the controller from vdig. Every input that comes from the
+vdig domain (sel0 to sel7, sel_ref and pd) is level-shifted once into vdda inside the macro, so
+vdig may sit above or below vdda as long as both stay within 1.62 to 1.98 V. Hold pd high and
+rst_n low until both supplies are within that range. pulse swings from vssa to vdda and
+goes straight to the controller's pulse input.
+
+pulse
+~~~~~
+
+pulse gives one rising edge for every reset of x, and the controller counts rising edges only. The
+pulse is high for part of the reset, a few nanoseconds, which the controller's testbench models as
+3 ns; no testbench prints the width on transistors. The period is the reset period T, from about
+54 ns at 2 uA to 1.2 us at 100 nA over the corners, and the controller takes rates up to 30 MHz.
+
+Gate voltages
+~~~~~~~~~~~~~
+
+vg_svt and vg_lvt drive only the gates of the test transistors and can be set anywhere from vssa
+to vdda. Choose them so that the selected device draws between 100 nA and 2 uA at a drain of
+0.5 V, because that is the calibrated range. A lower current still converts, with a coarser count
+and a larger share of leakage, and a current that gives more than 65535 resets in a frame
+saturates the count and sets ovf.
+
+Reading a count of 0
+~~~~~~~~~~~~~~~~~~~~
+
+A valid count of 0 with ovf low means that x did not reset once in the frame. That happens with
+an open device, with a current so low that it cannot discharge x from vdda to the threshold
+within one frame (about Q over the frame length, near 0.5 nA for a 200 us frame), and with a
+sel_code of 9 to 15, which selects nothing. Note that at high temperature the leakage into x
+(1.39 nA at ff_hot in the model testbench's fit) discharges x by itself, so an open device can
+read a few counts per frame there instead of 0. While pd is high no valid is given, so no count is new,
+and count keeps the value of the last frame that completed. Read count only on valid.
+
+Selection codes
+~~~~~~~~~~~~~~~
+
+sel_code is sampled on every clk edge through two flip-flops, and a new code is taken only when it
+has been the same at two successive samples and a frame has ended (or the blank after pd has).
+A code that is present for a single clk edge is ignored, so glitches on the bus during a change
+do not select a device. Hold a new code for at least three clk cycles.
+
+frame_cycles
+~~~~~~~~~~~~
+
+frame_cycles is read combinationally on every clk cycle and is neither synchronized nor latched
+at the start of a frame. A frame ends when its cycle timer reaches frame_cycles minus one, so the
+following applies:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Behaviour
+   * - frame_cycles of 0
+     - Treated as 1: every clk cycle is a frame and gives a valid. The blank after pd and after a
+       selection change still lasts 1024 cycles. The controller's testbench runs this case.
+   * - Change while pd is high or rst_n is low
+     - Safe. The next frame after the blank has the new length.
+   * - Change mid-frame
+     - The frame in progress ends when its timer reaches the new length, at once if it has already
+       passed it, so its count covers neither length and no blank precedes it. A change close to a
+       clk edge can be seen with some bits old and some new for one cycle. Discard the first valid
+       after a change. The controller's testbench has no case for this.
+
+Change frame_cycles only while pd is high, or drop the first count after the change.
+
+Drawn blocks
+~~~~~~~~~~~~
+
+The clamp and the integrator are drawn, and the bank and the top level are not, so the area of the
+whole macro is not known yet. The table gives each drawn block's bounding box and the position of
+each pin label, measured from the lower left corner of the box. It was printed by ``make pins``
+(scripts/layout_pins.py, KLayout) from the layouts that ``make build`` drew at commit 29fae62.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Block
+     - Size
+     - Pins (layer, x, y in um)
+   * - leccount_clamp
+     - 186.30 by 131.58 um (24,513 um2)
+     - force (met3, 83.59, 80.28), pd (met3, 4.86, 17.69), sel_ref (met3, 7.16, 19.29),
+       sense (met3, 14.95, 45.79), vd (met3, 10.79, 47.39), vdda (met1, 3.40, 33.99),
+       vssa (met1, 3.40, 0.20), x (met2, 98.13, 72.33)
+   * - leccount_integ
+     - 49.07 by 18.53 um (909 um2)
+     - pd (met3, 12.29, 8.23), pulse (met3, 48.13, 10.63), vdda (met1, 0.50, 18.13),
+       vssa (met1, 0.50, 0.33), x (met3, 18.89, 11.43)
+
 Electrical characteristics
 --------------------------
 
@@ -244,6 +344,8 @@ clamp and the integrator are simulated as extracted from their layouts (capacita
 bank as its schematic, with the estimated loads of the top-level wires. signoff marks these figures
 "on the schematic" because the bank is not drawn. Model figures come from the real-number model with
 parameters fitted from block runs at the same corner.
+
+.. characteristics: begin
 
 .. list-table::
    :header-rows: 1
@@ -382,14 +484,14 @@ parameters fitted from block runs at the same corner.
      - 1
      - uA
      - powerdown, ff_hot, extracted
-   * - Leakage of the controller in power-down
+   * - Leakage of the controller, every routed instance, ff, 125 C, 1.98 V
      -
      -
-     - 4.357 (ff_hot)
+     - 1.333
      -
      - uA
-     - powerdown, ff_hot, summed from the cell leakage of the fast Liberty ff_100C_1v95, the hottest
-       fast corner of the library (25 C cooler and 0.03 V lower than ff_hot)
+     - flow, from the kit's cell SPICE in ngspice, averaged over input states (run of
+       ``signoff sim signoff/leccount.toml flow`` at commit 059229a, not the clean-clone run)
    * - Input-referred current noise at 1 kHz and 1 uA
      - 0.0053 (ss_cold)
      - 0.0055
@@ -425,6 +527,8 @@ parameters fitted from block runs at the same corner.
      - 2 (tt)
      - %
      - model, every corner, model against extracted
+
+.. characteristics: end
 
 The drain error of the reference path is judged under mismatch through iref, because the current of
 a small test transistor moves far outside the range under its own mismatch. The device-path figure
@@ -510,8 +614,10 @@ a two-stage synchronizer, so the controller leaves reset two cycles after rst_n 
 controller's testbench (``ctrl``, also ``make ctrl-check``) runs it around the channel model, on the
 RTL and on the synthesised netlist with the cells' delays. It counts 30 MHz pulses without error at
 a clk of 1 MHz and of 20 MHz, and checks periods just over a clk period, saturation, a shorted and
-an open device, pd rising mid-frame, a short pd pulse, selection changes and the blank after each,
-and that no output is unknown after reset.
+an open device, pd rising mid-frame and a short pd pulse with the reference and with a device
+selected (the selects must fall within 2 ns of pd), selection changes and the blank after each, a
+code held for one clk edge around a frame end, frame_cycles of 0, and that no output is unknown
+after reset.
 
 .. list-table::
    :header-rows: 1
@@ -594,6 +700,8 @@ Open items
 The following items are still open. Each stands with its reason on the pending list of the
 sign-off.
 
+.. open items: begin
+
 - The column multiplexer and the 40 Hz slow-trap scan mode are later work.
 - td reads about 9 ns at ss_cold (charge and transfer testbenches), over the 3 to 8 ns that the
   design budgets. The fit takes it out, and the residual at ss_cold is 0.37%.
@@ -612,3 +720,5 @@ sign-off.
 - With the force switch drawn as a minimum-length low-threshold device (a planted fault), the model
   run at tt stops on a dead time of -2.5 ns at 100 nA, so that fault is not shown caught at every
   corner.
+
+.. open items: end

@@ -36,6 +36,7 @@ dead time, because of the slow-ramp restore that is also listed there. The drawn
 ended SIGNOFF PASS in their own configurations, with DRC, LVS, their row and their planted layout
 fault.
 
+<!-- results: begin -->
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | drain_error | abs(mean) + 3 sigma within 15 mV | 7.8 (tt), 8.7 (ss_cold), 7.2 (ff_hot) mV, 30 samples at 100 nA, 1 uA and 2 uA on the reference path; sigma 2.6 to 2.8 mV | met, extracted |
@@ -43,7 +44,7 @@ fault.
 | charge_spread | sigma/mean at most 2% | 1.36% (Q 105.4 fC mean, 30 samples) | met, extracted |
 | wakeup | at most 10 us | 6.7 / 7.0 (tt), 8.6 / 8.9 (ss_cold), 4.4 / 5.1 (ff_hot) us at 100 nA / 2 uA | met |
 | active_current | at most 80 uA | 17.0 uA at 100 nA, 23.2 uA at 2 uA | met |
-| powerdown_current | at most 1 uA | 0.164 uA (logic leakage printed beside it: 4.42 uA) | met |
+| powerdown_current | at most 1 uA | 0.164 uA; the controller's leakage over every routed instance at ff, 125 C, 1.98 V is 1.333 uA (flow testbench, `signoff sim signoff/leccount.toml flow` at commit 059229a) | met |
 | model_accuracy | at most 2% | 0.35% (tt), 0.49% (ss_cold), 0.89% (ff_hot) | met |
 | model_agreement | at most 2% | 0.03% (tt) | met |
 | function_typical | at most 2% | 0.36% for device 3 at 1 uA, through Q = 105.3 fC and td = 4.5 ns fitted from the reset edges at 200 nA and 2 uA | met |
@@ -58,6 +59,7 @@ fault.
 | integ_residual (integrator alone) | at most 1% | 0.23% (tt), 0.35% (ss_cold), 0.27% (ff_hot) | met, extracted |
 | residual_50n (stretch) | at most 1% | 0.12% to 2.78%, the worst at tt and -40 C | missed (stretch) |
 | input_noise (stretch) | at most 0.5 pA/rtHz | 0.0055 (tt), 0.0053 (ss_cold), 0.015 (ff_hot) pA/rtHz, estimated from .noise | met |
+<!-- results: end -->
 
 The figures of the two blocks alone come from their own configurations in the same run. Printed
 figures of that run:
@@ -87,14 +89,16 @@ whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed is on the pending list in `signoff/pending`.
 
 ```
-make            # build the controller image and the layouts, then convert six currents at typical
+make            # build the controller image and the layouts, then convert six currents at typical and tabulate each reading and its error
 make count      # count a frame with the controller in the channel at typical (about 6 minutes)
 make calibrate  # read a device through the two-point calibration at typical (about 12 minutes)
 make crossings  # run the short testbenches once at every crossing of the ranges
 make model      # fit the channel model at typical and read eight currents through it (about 2 minutes)
-make flow       # take the controller through the stock OpenROAD flow and time it (about 3 minutes)
-make plots      # draw the datasheet's plots from the last signoff run
-make test       # run the fit's tests and the controller checks, then signoff run on every configuration in signoff/
+make flow       # take the controller through the stock OpenROAD flow time it and measure its leakage (about 6 minutes)
+make plots      # draw the datasheet's plots from a whole signoff run (RUN=build/signoff by default)
+make pins       # print the drawn blocks' areas and pin positions
+make datasheet  # renew the datasheet's characteristics, these results and the open items from spec/values.csv
+make test       # run the fit's, measurements' and values' tests and the controller checks, then signoff run on every configuration in signoff/
 ```
 
 `make` took 62 s on a clean clone, most of it in the transfer testbench. `.ci/run` took 15 min

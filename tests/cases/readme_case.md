@@ -1,0 +1,9 @@
+# Case
+
+## Results
+
+<!-- results: begin -->
+An old table.
+<!-- results: end -->
+
+## Set-up
