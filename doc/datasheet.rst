@@ -8,7 +8,7 @@ leccount channel datasheet
    The model, powerdown and flow figures are from the clean-clone run that followed dfd87f9
    (error_pct 0.3462, 0.4935, 0.8944 at tt, ss_cold, ff_hot; period_error_pct 0.0300 at tt;
    setup and hold slack). The controller's leakage (1.333 uA) is from signoff sim
-   signoff/leccount.toml flow at commit 059229a. The die, cell count and utilisation of the controller
+   signoff/leccount.toml flow at commit 7dcce3f. The die, cell count and utilisation of the controller
    are from an earlier signoff sim signoff/leccount.toml flow. The device-path drain error is the figure
    recorded under Results in the project overview for clamp_device in
    signoff/crossings/leccount_crossings.toml. The plots are written by make plots.
@@ -491,7 +491,7 @@ parameters fitted from block runs at the same corner.
      -
      - uA
      - flow, from the kit's cell SPICE in ngspice, averaged over input states (run of
-       ``signoff sim signoff/leccount.toml flow`` at commit 059229a, not the clean-clone run)
+       ``signoff sim signoff/leccount.toml flow`` at commit 7dcce3f, not the clean-clone run)
    * - Input-referred current noise at 1 kHz and 1 uA
      - 0.0053 (ss_cold)
      - 0.0055

@@ -44,7 +44,7 @@ fault.
 | charge_spread | sigma/mean at most 2% | 1.36% (Q 105.4 fC mean, 30 samples) | met, extracted |
 | wakeup | at most 10 us | 6.7 / 7.0 (tt), 8.6 / 8.9 (ss_cold), 4.4 / 5.1 (ff_hot) us at 100 nA / 2 uA | met |
 | active_current | at most 80 uA | 17.0 uA at 100 nA, 23.2 uA at 2 uA | met |
-| powerdown_current | at most 1 uA | 0.164 uA; the controller's leakage over every routed instance at ff, 125 C, 1.98 V is 1.333 uA (flow testbench, `signoff sim signoff/leccount.toml flow` at commit 059229a) | met |
+| powerdown_current | at most 1 uA | 0.164 uA; the controller's leakage over every routed instance at ff, 125 C, 1.98 V is 1.333 uA (flow testbench, `signoff sim signoff/leccount.toml flow` at commit 7dcce3f) | met |
 | model_accuracy | at most 2% | 0.35% (tt), 0.49% (ss_cold), 0.89% (ff_hot) | met |
 | model_agreement | at most 2% | 0.03% (tt) | met |
 | function_typical | at most 2% | 0.36% for device 3 at 1 uA, through Q = 105.3 fC and td = 4.5 ns fitted from the reset edges at 200 nA and 2 uA | met |
@@ -94,7 +94,7 @@ make count      # count a frame with the controller in the channel at typical (a
 make calibrate  # read a device through the two-point calibration at typical (about 12 minutes)
 make crossings  # run the short testbenches once at every crossing of the ranges
 make model      # fit the channel model at typical and read eight currents through it (about 2 minutes)
-make flow       # take the controller through the stock OpenROAD flow time it and measure its leakage (about 6 minutes)
+make flow       # take the controller through the stock OpenROAD flow time it and measure its leakage (about 7 minutes)
 make plots      # draw the datasheet's plots from a whole signoff run (RUN=build/signoff by default)
 make pins       # print the drawn blocks' areas and pin positions
 make datasheet  # renew the datasheet's characteristics, these results and the open items from spec/values.csv
