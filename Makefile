@@ -5,11 +5,25 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
+.PHONY: all build test fit-test measure-test values-test datasheet pins ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
 
-# Convert six currents through the two-point fit at typical.
+# Stop early without the kit, except for the targets that do not use it
+KIT_FREE_GOALS := fit-test measure-test values-test datasheet plots clean
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the SKY130 kit (sky130A), then run make again)
+endif
+endif
+
+# Convert six currents through the two-point fit at typical and tabulate the readings.
+TRANSFER_OUT := build/make/transfer
+TRANSFER_RECORD := $(TRANSFER_OUT)/spec/transfer/tt_temp_27.0/periods.txt
+
 all: build
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --at temp=27
+	rm -f $(TRANSFER_RECORD)
+	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --at temp=27 --out $(TRANSFER_OUT)
+	@echo "Six currents at tt and 27 C, read through the fit of the two ref points (transfer testbench):"
+	@tclsh scripts/leccount_fit.tcl --table $(TRANSFER_RECORD)
 
 # Count a frame with the controller at typical (about 6 minutes).
 count: build
@@ -33,13 +47,27 @@ $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test measure-test cosim-smoke signoff
+test: build fit-test measure-test values-test cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
 
 measure-test:
 	tclsh tests/measure_test.tcl
+
+values-test:
+	tclsh tests/values_test.tcl
+
+# Renew the datasheet's characteristics, the README's results and the open items from
+# spec/values.csv, which scripts/leccount_values.tcl writes from a whole sign-off run:
+#   tclsh scripts/leccount_values.tcl --commit ID --date YYYY-MM-DD --cores N --out spec/values.csv \
+#       build/signoff/leccount build/signoff/leccount_clamp build/signoff/leccount_integ
+datasheet:
+	tclsh scripts/leccount_datasheet.tcl spec/values.csv doc/datasheet.rst README.md signoff/pending
+
+# Print the drawn blocks' areas and pin positions.
+pins: layout
+	$${PYTHON_EXE:-python3} scripts/layout_pins.py $(sort $(wildcard build/layout/*.gds))
 
 # Run the controller's testbench around the channel model, on the RTL and the gates (under a minute).
 ctrl-check:
@@ -99,7 +127,16 @@ RUN ?= build/signoff
 PLOTS_VENV := build/plots-venv
 MATPLOTLIB_VERSION := 3.11.2
 
-plots: $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION)
+# The plots need the build folder of a whole run of signoff/leccount.toml, which
+# 'signoff run signoff/leccount.toml' writes to build/signoff/leccount.
+plots:
+	@test -f $(RUN)/leccount/report.json || { \
+		echo "make plots reads the build folder of a whole sign-off run of signoff/leccount.toml,"; \
+		echo "and $(RUN)/leccount/report.json is missing. Make one with"; \
+		echo "  signoff run signoff/leccount.toml   (about 50 minutes on two cores)"; \
+		echo "or point RUN at the folder that holds such a run's leccount/ (make plots RUN=path)."; \
+		exit 1; }
+	$(MAKE) --no-print-directory $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION)
 	$(PLOTS_VENV)/bin/python scripts/leccount_plots.py $(RUN)/leccount doc
 
 $(PLOTS_VENV)/matplotlib-$(MATPLOTLIB_VERSION):
