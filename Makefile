@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
+.PHONY: all build test fit-test periods-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -33,10 +33,13 @@ $(COSIM): rtl/leccount_ctrl.sv bench/cosim/leccount_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s leccount_cosim -o $@ bench/cosim/leccount_cosim.sv rtl/leccount_ctrl.sv
 
-test: build fit-test measure-test cosim-smoke signoff
+test: build fit-test periods-test measure-test cosim-smoke signoff
 
 fit-test:
 	tclsh tests/fit_test.tcl
+
+periods-test:
+	tclsh tests/periods_test.tcl
 
 measure-test:
 	tclsh tests/measure_test.tcl

@@ -1,7 +1,13 @@
 leccount charge: charge per count before calibration
 .param iin=1u vg_svt=0 vg_lvt=0
-* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
-.options reltol=1e-4
+* solver settings, applied after each reset
+* At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
+* which made single periods up to 11% short. make convergence tightens both settings.
+.param solver_reltol=1e-5 step_scale=1
+* x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
+* cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
+.param release_delay=2n
+.csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 .include bench/leccount_gate.spice
@@ -25,19 +31,19 @@ Rpd pd_source pd 50
 Vmim mim 0 {sw_cap_mim_ca * 1e15 * (mim_side + sw_cap_mim_dw * 1e6) * (mim_side + sw_cap_mim_dw * 1e6)}
 
 * thresholds for the measures
-* x is read as the stack gate starts to rise, before its coupling kicks x above vdda.
 Vmid mid 0 {vdd / 2}
-Vedge edge 0 {vdd / 10}
+Vgate gate 0 {0.9 * vdd}
 Vupper upper 0 {vdd - 0.1}
 
 .control
-save v(pulse) v(mid) v(edge) v(upper) v(mim) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) i(viref)
+save v(pulse) v(mid) v(gate) v(upper) v(mim) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) i(viref)
 echo "# role current_a period_s" > periods.txt
-let worst_release = 0
-set worst_release = "$&worst_release"
+echo "# current_a period_s release_v swing_v" > resets.txt
 set share = 0
+let tolerance = solver_reltol
+set tolerance = "$&tolerance"
 
-* periods averaged
+* periods read, every one
 set periods = 4
 let last_rise = $periods + 1
 set last_rise = "$&last_rise"
@@ -46,6 +52,7 @@ set last_rise = "$&last_rise"
 foreach current 2e-7 2e-6
   alterparam iin = $current
   reset
+  option reltol=$tolerance
   let period = 125e-15 / $current + 8e-9
 
   * settle for 1 us and 0.5 pC
@@ -53,28 +60,40 @@ foreach current 2e-7 2e-6
   let settle = 1e-6 + 0.5e-12 / $current
   set settle = "$&settle"
   let stop = $settle + ($periods + 2.5) * period
-  let step = period / 40
+  let step = period / 40 * step_scale
   set stop = "$&stop"
   set step = "$&step"
-  tran $step $stop
+  tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=1 td=$settle
   meas tran t_last when v(pulse)=v(mid) rise=$last_rise td=$settle
   meas tran i_mean avg i(viref) from=$&t_first to=$&t_last
-  let short = v(vdda) - v(xchan.xcore.x)
-  meas tran t_release when v(xchan.xcore.xinteg.g)=v(edge) rise=1 td=$&t_first
-  meas tran release find short at=$&t_release
   let mean_period = (t_last - t_first) / $periods
   echo "ref $&i_mean $&mean_period" >> periods.txt
-  let worst_release = $worst_release
-  if abs(release) gt abs(worst_release)
-    set worst_release = "$&release"
+
+  * each period, and x at the release that opens it
+  let short = v(vdda) - v(xchan.xcore.x)
+  let index = 1
+  while index le $periods
+    let next = index + 1
+    set edge = "$&index"
+    set next = "$&next"
+    meas tran t_start when v(pulse)=v(mid) rise=$edge td=$settle
+    meas tran t_end when v(pulse)=v(mid) rise=$next td=$settle
+    meas tran t_open when v(xchan.xcore.xinteg.g)=v(gate) rise=1 td=$&t_start
+    let t_read = t_open + release_delay
+    meas tran release find short at=$&t_read
+    meas tran x_low min v(xchan.xcore.x) from=$&t_start to=$&t_end
+    let cycle = t_end - t_start
+    let swing = v(vdda)[0] - x_low
+    echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
+    let index = next
   end
 
   * share of the capacitance on x taken by the capacitor, from a slow ramp
   * x is timed from 0.1 V below vdda to 50 mV above its lowest value.
   if $current eq 2e-7
-    meas tran x_low min v(xchan.xcore.x) from=$&t_first to=$&t_last
-    let lower_level = x_low + 0.05
+    meas tran x_bottom min v(xchan.xcore.x) from=$&t_first to=$&t_last
+    let lower_level = x_bottom + 0.05
     meas tran t_upper when v(xchan.xcore.x)=v(upper) fall=1 td=$&t_first
     meas tran t_lower when v(xchan.xcore.x)=$&lower_level fall=1 td=$&t_upper
     meas tran upper_level find v(upper) at=$&t_upper
@@ -84,11 +103,9 @@ foreach current 2e-7 2e-6
     set share = "$&cap_share"
     echo "capacitance on x over the ramp $&c_x_ff fF, of which the capacitor $&c_mim_ff fF"
   end
-  echo "point at $current A: current $&i_mean A, period $&mean_period s, x below vdda as the stack releases $&release V"
+  echo "point at $current A: current $&i_mean A, period $&mean_period s"
 end
 
-let x_release_mv = $worst_release * 1000
-echo "x_release_mv = $&x_release_mv"
 echo "cap_share_pct = $share"
 .endc
 .end

@@ -1,7 +1,16 @@
 leccount integrator alone: residual after the two-point fit
 .param iin=1u
 .param early=100
-.options reltol=1e-4
+
+* solver settings, applied after each reset
+* At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
+* which made single periods up to 11% short. make convergence tightens both settings.
+.param solver_reltol=1e-5 step_scale=1
+* x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
+* cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
+.param release_delay=2n
+.csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
+
 Vdda vdda 0 {vdd}
 Xinteg vdda 0 x pd pulse leccount_integ
 
@@ -26,34 +35,63 @@ Rout sink force {early / iin}
 
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
+Vgate gate 0 {0.9 * vdd}
 
 .control
-save v(pulse) v(mid) v(x) i(vmeter)
+save v(pulse) v(mid) v(gate) v(vdda) v(x) v(xinteg.g) i(vmeter)
 echo "# role current_a period_s" > periods.txt
+echo "# current_a period_s release_v swing_v" > resets.txt
+let tolerance = solver_reltol
+set tolerance = "$&tolerance"
+
+* periods read, every one after the first reset
+set periods = 10
+let last_rise = $periods + 2
+set last_rise = "$&last_rise"
 
 * step the sink current
 foreach current 1e-7 2e-7 5e-7 1e-6 2e-6
   alterparam iin = $current
   reset
+  option reltol=$tolerance
   let period = 125e-15 / $current + 8e-9
-  let stop = 13 * period
-  let step = period / 40
+  let stop = ($periods + 3) * period
+  let step = period / 40 * step_scale
   set stop = "$&stop"
   set step = "$&step"
-  tran $step $stop
+  tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=2
-  meas tran t_last when v(pulse)=v(mid) rise=12
+  meas tran t_last when v(pulse)=v(mid) rise=$last_rise
   meas tran i_mean avg i(vmeter) from=$&t_first to=$&t_last
-  meas tran x_low min v(x) from=$&t_first to=$&t_last
-  let mean_period = (t_last - t_first) / 10
+  meas tran x_bottom min v(x) from=$&t_first to=$&t_last
+  let mean_period = (t_last - t_first) / $periods
+
+  * each period, and x at the release that opens it
+  let short = v(vdda) - v(x)
+  let index = 2
+  while index lt $last_rise
+    let next = index + 1
+    set edge = "$&index"
+    set next = "$&next"
+    meas tran t_start when v(pulse)=v(mid) rise=$edge
+    meas tran t_end when v(pulse)=v(mid) rise=$next
+    meas tran t_open when v(xinteg.g)=v(gate) rise=1 td=$&t_start
+    let t_read = t_open + release_delay
+    meas tran release find short at=$&t_read
+    meas tran x_low min v(x) from=$&t_start to=$&t_end
+    let cycle = t_end - t_start
+    let swing = v(vdda)[0] - x_low
+    echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
+    let index = next
+  end
   let nominal = $current
   if (nominal eq 2e-7) or (nominal eq 2e-6)
     echo "ref $&i_mean $&mean_period" >> periods.txt
   else
     echo "point $&i_mean $&mean_period" >> periods.txt
   end
-  echo "point at $current A: current $&i_mean A, period $&mean_period s, lowest x $&x_low V"
-  unlet t_first t_last i_mean x_low
+  echo "point at $current A: current $&i_mean A, period $&mean_period s, lowest x $&x_bottom V"
+  unlet t_first t_last i_mean x_bottom
 end
 .endc
 .end

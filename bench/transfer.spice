@@ -1,7 +1,13 @@
 leccount transfer: residual after the two-point fit
 .param iin=1u vg_svt=0 vg_lvt=0
-* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
-.options reltol=1e-4
+* solver settings, applied after each reset
+* At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
+* which made single periods up to 11% short. make convergence tightens both settings.
+.param solver_reltol=1e-5 step_scale=1
+* x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
+* cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
+.param release_delay=2n
+.csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 .include bench/leccount_gate.spice
@@ -23,15 +29,19 @@ Rpd pd_source pd 50
 Vmid mid 0 {vdd / 2}
 Vupper upper 0 {vdd - 0.2}
 Vlower lower 0 {vdd - 0.5}
+Vgate gate 0 {0.9 * vdd}
 
 .control
-save v(pulse) v(mid) v(upper) v(lower) v(vd) v(iref) v(xchan.xcore.x) v(xchan.xcore.force) i(viref)
+save v(pulse) v(mid) v(upper) v(lower) v(gate) v(vd) v(iref) v(vdda) v(xchan.xcore.x) v(xchan.xcore.force) v(xchan.xcore.xinteg.g) i(viref)
 echo "# role current_a period_s" > periods.txt
 echo "# current_a period_s ramp_s drain_error_v pulse_s" > ramps.txt
+echo "# current_a period_s release_v swing_v" > resets.txt
 let worst_margin = 10
 set worst_margin = "$&worst_margin"
+let tolerance = solver_reltol
+set tolerance = "$&tolerance"
 
-* periods averaged
+* periods read, every one
 set periods = 4
 let last_rise = $periods + 1
 set last_rise = "$&last_rise"
@@ -40,6 +50,7 @@ set last_rise = "$&last_rise"
 foreach current 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6
   alterparam iin = $current
   reset
+  option reltol=$tolerance
   let period = 125e-15 / $current + 8e-9
 
   * settle for 1 us and 0.5 pC
@@ -47,16 +58,35 @@ foreach current 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6
   let settle = 1e-6 + 0.5e-12 / $current
   set settle = "$&settle"
   let stop = $settle + ($periods + 2.5) * period
-  let step = period / 40
+  let step = period / 40 * step_scale
   set stop = "$&stop"
   set step = "$&step"
-  tran $step $stop
+  tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=1 td=$settle
   meas tran t_last when v(pulse)=v(mid) rise=$last_rise td=$settle
   meas tran i_mean avg i(viref) from=$&t_first to=$&t_last
   let headroom = v(xchan.xcore.x) - v(xchan.xcore.force)
   meas tran margin min headroom from=$&t_first to=$&t_last
   let mean_period = (t_last - t_first) / $periods
+
+  * each period, and x at the release that opens it
+  let short = v(vdda) - v(xchan.xcore.x)
+  let index = 1
+  while index le $periods
+    let next = index + 1
+    set edge = "$&index"
+    set next = "$&next"
+    meas tran t_start when v(pulse)=v(mid) rise=$edge td=$settle
+    meas tran t_end when v(pulse)=v(mid) rise=$next td=$settle
+    meas tran t_open when v(xchan.xcore.xinteg.g)=v(gate) rise=1 td=$&t_start
+    let t_read = t_open + release_delay
+    meas tran release find short at=$&t_read
+    meas tran x_low min v(xchan.xcore.x) from=$&t_start to=$&t_end
+    let cycle = t_end - t_start
+    let swing = v(vdda)[0] - x_low
+    echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
+    let index = next
+  end
 
   * ramp, pulse and drain for the channel model
   meas tran t_upper when v(xchan.xcore.x)=v(upper) fall=1 td=$&t_first
