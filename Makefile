@@ -5,7 +5,7 @@ CONFIG := signoff/leccount.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/leccount_cosim.vvp
 
-.PHONY: all build test fit-test periods-test measure-test ctrl-check cosim-smoke signoff crossings count calibrate model flow plots clean
+.PHONY: all build test fit-test periods-test measure-test ctrl-check cosim-smoke signoff crossings convergence count calibrate model flow plots clean
 
 # Convert six currents through the two-point fit at typical.
 all: build
@@ -74,6 +74,31 @@ crossings: build
 		--out build/crossings/clamp > build/crossings/clamp.log 2>&1; status=$$?; cat build/crossings/clamp.log; exit $$status
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) transfer powerdown --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out build/crossings/integ > build/crossings/integ.log 2>&1; status=$$?; cat build/crossings/integ.log; exit $$status
+
+# Rerun each period testbench at typical with reltol ten times tighter and with its step
+# bound halved, and print the largest change of any period against the usual settings.
+# Delete build/convergence to run them again (about an hour on two cores, make -j 2).
+CONVERGENCE_BENCHES := transfer charge integ_alone model channel_cal
+CONVERGENCE_LIMIT_PCT := 0.01
+
+convergence: $(foreach bench,$(CONVERGENCE_BENCHES),$(foreach variant,base reltol step,build/convergence/$(bench)_$(variant).log))
+	@status=0; for bench in $(CONVERGENCE_BENCHES); do \
+		for variant in reltol step; do \
+			result=$$(tclsh scripts/leccount_periods.tcl compare \
+				$$(find build/convergence/$${bench}_base -name resets.txt) \
+				$$(find build/convergence/$${bench}_$$variant -name resets.txt) $(CONVERGENCE_LIMIT_PCT)) || status=1; \
+			echo "$$bench, $$variant:" $$result; \
+		done; \
+	done; exit $$status
+
+build/convergence/%.log: | build
+	@mkdir -p $(dir $@)
+	@name=$*; bench=$${name%_*}; variant=$${name##*_}; \
+	config=$(CONFIG); if [ $$bench = integ_alone ]; then config=signoff/leccount_integ.toml; fi; \
+	case $$variant in base) at=step_scale=1;; reltol) at=solver_reltol=1e-6;; step) at=step_scale=0.5;; esac; \
+	echo "convergence: $$bench at tt with $$at"; \
+	$(SIGNOFF) sim $$config $$bench --corner tt --samples 0 --at $$at -j 1 --out build/convergence/$$name \
+		> $@.part 2>&1 || { cat $@.part; exit 1; }; mv $@.part $@
 
 # Draw every block in layout/ with Magic and render a picture of each.
 .PHONY: layout

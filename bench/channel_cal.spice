@@ -1,7 +1,13 @@
 leccount channel_cal: a device read through two-point calibration
 .param iin=1u vg_lvt=0
-* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
-.options reltol=1e-4
+* solver settings
+* At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
+* which made single periods up to 11% short. make convergence tightens both settings.
+.param solver_reltol=1e-5 step_scale=1
+* x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
+* cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
+.param release_delay=2n
+.csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 
@@ -21,7 +27,7 @@ Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_r
 
 * reference sink, 200 nA then 2 uA during the first blank
 Viref iref iref_sink 0
-Vsink_level sink_level 0 pwl(0 200n 30u 200n 30.1u 2u)
+Vsink_level sink_level 0 pwl(0 200n 36u 200n 36.1u 2u)
 Bsink iref_sink 0 I = v(sink_level) / (1 + exp(-40 * (v(sel_ref) - {vdd} / 2))) * min(1, max(v(iref_sink), 0) / 0.1)
 Rshunt iref_sink 0 1G
 Cshunt iref_sink 0 2p
@@ -69,25 +75,78 @@ Bcount count 0 V = (v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count3)
 + + 256*v(count8) + 512*v(count9) + 1024*v(count10) + 2048*v(count11)
 + + 4096*v(count12) + 8192*v(count13) + 16384*v(count14) + 32768*v(count15)) / {vdig}
 Vmid mid 0 {vdig / 2}
+Vstack_off stack_off 0 {0.9 * vdd}
 
 .control
-save v(valid) v(mid) v(count) v(pulse) v(vg_svt_servo) i(viref) i(vreplica)
+save v(valid) v(mid) v(stack_off) v(count) v(pulse) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(vg_svt_servo) i(viref) i(vreplica)
+let tolerance = solver_reltol
+set tolerance = "$&tolerance"
+option reltol=$tolerance
+let step = 10n * step_scale
+set step = "$&step"
 
 echo "running the reference blank, the device blank and a device frame"
-tran 10n 144u
+echo "solver: reltol $tolerance, step at most $step s"
+tran $step 144u 0 $step
 
 * reference periods from the reset edges while the reference is selected
-* The 200 nA window starts 20 us after pd falls and the 2 uA window 10 us after
-* the step, both settled on the reference path.
+* The 200 nA window starts 26 us after pd falls and the 2 uA window 8 us after
+* the step. At 20 us the 200 nA periods still rose by 2% a period as the reference
+* path settled.
 echo "# role current_a period_s" > periods.txt
-meas tran low_first when v(pulse)=v(mid) rise=1 td=20u
-meas tran low_last when v(pulse)=v(mid) rise=11 td=20u
-meas tran high_first when v(pulse)=v(mid) rise=1 td=40u
-meas tran high_last when v(pulse)=v(mid) rise=41 td=40u
+meas tran low_first when v(pulse)=v(mid) rise=1 td=26u
+meas tran low_last when v(pulse)=v(mid) rise=11 td=26u
+meas tran high_first when v(pulse)=v(mid) rise=1 td=44u
+meas tran high_last when v(pulse)=v(mid) rise=41 td=44u
 meas tran current_low avg i(viref) from=$&low_first to=$&low_last
 meas tran current_high avg i(viref) from=$&high_first to=$&high_last
 let period_low = (low_last - low_first) / 10
 let period_high = (high_last - high_first) / 40
+
+* each reference period, and x at the release that opens it
+* Times come from the waveform in double precision where it matters, because meas
+* rounds its results to seven digits (10 ps at 40 us) and $& prints six.
+echo "# current_a period_s release_v swing_v" > resets.txt
+let x_node = v(xchan.xcore.x)
+let gate_node = v(xchan.xcore.xinteg.g)
+let open_level = v(stack_off)[0]
+let half = v(mid)[0]
+set half = "$&half"
+let window = 0
+repeat 2
+  if window eq 0
+    set window_start = 26u
+    set periods = 10
+    let current = current_low
+  else
+    set window_start = 44u
+    set periods = 40
+    let current = current_high
+  end
+  let index = 1
+  while index le $periods
+    let next = index + 1
+    set edge = "$&index"
+    set next = "$&next"
+    meas tran cycle trig v(pulse) val=$half td=$window_start rise=$edge targ v(pulse) val=$half td=$window_start rise=$next
+    meas tran t_start when v(pulse)=v(mid) rise=$edge td=$window_start
+    meas tran t_open when v(xchan.xcore.xinteg.g)=v(stack_off) rise=1 td=$&t_start
+    let t_stop = t_start + cycle + 1n
+    meas tran x_low min v(xchan.xcore.x) from=$&t_start to=$&t_stop
+
+    * refine the stack gate's crossing, then read x the release delay after it
+    let first = floor(mean(time lt t_open - 50p) * length(time) + 0.5)
+    let at = first + floor(mean((time ge t_open - 50p) and (time lt t_open + 50p) and (gate_node lt open_level)) * length(time) + 0.5)
+    let t_read = time[at - 1] + (open_level - gate_node[at - 1]) / (gate_node[at] - gate_node[at - 1]) * (time[at] - time[at - 1]) + release_delay
+    let at = floor(mean(time lt t_read) * length(time) + 0.5)
+    let x_read = x_node[at - 1] + (t_read - time[at - 1]) / (time[at] - time[at - 1]) * (x_node[at] - x_node[at - 1])
+    let release = v(vdda)[0] - x_read
+    let swing = v(vdda)[0] - x_low
+    echo "$&current $&cycle $&release $&swing" >> resets.txt
+    let index = next
+  end
+  let window = window + 1
+end
 
 * device current through the controller's count
 * The frame spans the frame length before valid, less the counter's lag.

@@ -35,10 +35,10 @@ Rout sink force {early / iin}
 
 * thresholds for the measures
 Vmid mid 0 {vdd / 2}
-Vgate gate 0 {0.9 * vdd}
+Vstack_off stack_off 0 {0.9 * vdd}
 
 .control
-save v(pulse) v(mid) v(gate) v(vdda) v(x) v(xinteg.g) i(vmeter)
+save v(pulse) v(mid) v(stack_off) v(vdda) v(x) v(xinteg.g) i(vmeter)
 echo "# role current_a period_s" > periods.txt
 echo "# current_a period_s release_v swing_v" > resets.txt
 let tolerance = solver_reltol
@@ -59,6 +59,7 @@ foreach current 1e-7 2e-7 5e-7 1e-6 2e-6
   let step = period / 40 * step_scale
   set stop = "$&stop"
   set step = "$&step"
+  echo "solver: reltol $tolerance, step at most $step s"
   tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=2
   meas tran t_last when v(pulse)=v(mid) rise=$last_rise
@@ -67,19 +68,31 @@ foreach current 1e-7 2e-7 5e-7 1e-6 2e-6
   let mean_period = (t_last - t_first) / $periods
 
   * each period, and x at the release that opens it
-  let short = v(vdda) - v(x)
+  * Times come from the waveform in double precision where it matters, because meas
+  * rounds its results to seven digits (10 ps at 40 us) and $& prints six.
+  let x_node = v(x)
+  let gate_node = v(xinteg.g)
+  let open_level = v(stack_off)[0]
+  let half = v(mid)[0]
+  set half = "$&half"
   let index = 2
   while index lt $last_rise
     let next = index + 1
     set edge = "$&index"
     set next = "$&next"
+    meas tran cycle trig v(pulse) val=$half rise=$edge targ v(pulse) val=$half rise=$next
     meas tran t_start when v(pulse)=v(mid) rise=$edge
-    meas tran t_end when v(pulse)=v(mid) rise=$next
-    meas tran t_open when v(xinteg.g)=v(gate) rise=1 td=$&t_start
-    let t_read = t_open + release_delay
-    meas tran release find short at=$&t_read
-    meas tran x_low min v(x) from=$&t_start to=$&t_end
-    let cycle = t_end - t_start
+    meas tran t_open when v(xinteg.g)=v(stack_off) rise=1 td=$&t_start
+    let t_stop = t_start + cycle + 1n
+    meas tran x_low min v(x) from=$&t_start to=$&t_stop
+
+    * refine the stack gate's crossing, then read x the release delay after it
+    let first = floor(mean(time lt t_open - 50p) * length(time) + 0.5)
+    let at = first + floor(mean((time ge t_open - 50p) and (time lt t_open + 50p) and (gate_node lt open_level)) * length(time) + 0.5)
+    let t_read = time[at - 1] + (open_level - gate_node[at - 1]) / (gate_node[at] - gate_node[at - 1]) * (time[at] - time[at - 1]) + release_delay
+    let at = floor(mean(time lt t_read) * length(time) + 0.5)
+    let x_read = x_node[at - 1] + (t_read - time[at - 1]) / (time[at] - time[at - 1]) * (x_node[at] - x_node[at - 1])
+    let release = v(vdda)[0] - x_read
     let swing = v(vdda)[0] - x_low
     echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
     let index = next

@@ -2,6 +2,7 @@
 
 set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts leccount_fit.tcl]
+source [file join $root scripts leccount_periods.tcl]
 
 namespace eval ::leccount::model {}
 
@@ -25,6 +26,9 @@ proc ::leccount::model::read_file {path} {
     return $text
 }
 
+# Solver settings of the period testbenches that a run's parameters may tighten
+set ::leccount::model::solver_settings {solver_reltol step_scale}
+
 # Write a deck with the corner's models and cells ahead of a bench's body
 proc ::leccount::model::compose {bench deck replacements} {
     set lines [split [read_file [file join $::root $bench]] \n]
@@ -39,8 +43,21 @@ proc ::leccount::model::compose {bench deck replacements} {
         foreach {from to} $replacements {
             set line [string map [list $from $to] $line]
         }
+        if {[string tolower [string trim $line]] eq ".end"} {
+            break
+        }
         lappend out $line
     }
+
+    # Take the solver settings from the run where it sets them, as signoff does for a deck
+    variable solver_settings
+    foreach name $solver_settings {
+        set key SIGNOFF_[string toupper $name]
+        if {[info exists ::env($key)] && $::env($key) ne ""} {
+            lappend out ".param $name=$::env($key)"
+        }
+    }
+    lappend out .end
     set channel [open $deck w]
     puts $channel [join $out \n]
     close $channel
@@ -276,6 +293,9 @@ proc ::leccount::model::main {} {
     }
     set wake [figure $wake_figures t_settle_us wakeup]
     set settle_ref [figure $wake_figures t_settle_ref_us wakeup]
+
+    # Report every period of the block runs, and x at each release
+    ::leccount::periods::report [file join $dir resets.txt]
     set rows [read_ramps [file join $dir ramps.txt]]
     lassign [split_rows $rows] points compared
 

@@ -160,21 +160,28 @@ proc ::leccount::periods::compare {base other} {
     return [list $worst $where]
 }
 
-# Run as a command: tclsh leccount_periods.tcl RECORD, or compare BASE OTHER
+# Run as a command: tclsh leccount_periods.tcl RECORD, or compare BASE OTHER [MAX_PCT]
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    set status 0
     if {[catch {
         if {[llength $::argv] == 1} {
             ::leccount::periods::report [lindex $::argv 0]
-        } elseif {[llength $::argv] == 3 && [lindex $::argv 0] eq "compare"} {
-            lassign [::leccount::periods::compare [lindex $::argv 1] [lindex $::argv 2]] worst where
+        } elseif {[llength $::argv] in {3 4} && [lindex $::argv 0] eq "compare"} {
+            lassign $::argv - base other limit
+            lassign [::leccount::periods::compare $base $other] worst where
             puts "period_change_pct = [format %.5f $worst]"
             puts "# largest at $where"
+            if {$limit ne "" && $worst > $limit} {
+                puts "# over the $limit% allowed"
+                set status 1
+            }
         } else {
-            puts stderr "usage: tclsh leccount_periods.tcl RECORD | compare BASE OTHER"
+            puts stderr "usage: tclsh leccount_periods.tcl RECORD | compare BASE OTHER \[MAX_PCT\]"
             exit 2
         }
     } message]} {
         puts stderr "leccount_periods: $message"
         exit 1
     }
+    exit $status
 }
