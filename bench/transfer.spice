@@ -2,7 +2,9 @@ leccount transfer: residual after the two-point fit
 .param iin=1u vg_svt=0 vg_lvt=0
 * solver settings, applied after each reset
 * At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
-* which made single periods up to 11% short. make convergence tightens both settings.
+* which made single periods up to 11% short. At 1e-5 with steps of a fortieth of a period
+* one period at 50 nA, tt and -40 C was still 1% short, so steps are bounded to an
+* eightieth. make convergence tightens both settings.
 .param solver_reltol=1e-5 step_scale=1
 * x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
 * cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
@@ -58,7 +60,7 @@ foreach current 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6
   let settle = 1e-6 + 0.5e-12 / $current
   set settle = "$&settle"
   let stop = $settle + ($periods + 2.5) * period
-  let step = period / 40 * step_scale
+  let step = period / 80 * step_scale
   set stop = "$&stop"
   set step = "$&step"
   echo "solver: reltol $tolerance, step at most $step s"
