@@ -1,7 +1,15 @@
 leccount charge: charge per count before calibration
 .param iin=1u vg_svt=0 vg_lvt=0
-* The figures rest on exact periods, which the default reltol of 1e-3 misses by up to 2.8%.
-.options reltol=1e-4
+* solver settings, applied after each reset
+* At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
+* which made single periods up to 11% short. At 1e-5 with steps of a fortieth of a period
+* one period at 50 nA, tt and -40 C was still 1% short, so steps are bounded to an
+* eightieth. make convergence tightens both settings.
+.param solver_reltol=1e-5 step_scale=1
+* x is read 2 ns after the stack gate passes 90% of vdda, once the gate, the pulse and the
+* cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
+.param release_delay=2n
+.csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
 .include spice/leccount_channel.spice
 .include bench/leccount_fixture.spice
 .include bench/leccount_gate.spice
@@ -25,19 +33,19 @@ Rpd pd_source pd 50
 Vmim mim 0 {sw_cap_mim_ca * 1e15 * (mim_side + sw_cap_mim_dw * 1e6) * (mim_side + sw_cap_mim_dw * 1e6)}
 
 * thresholds for the measures
-* x is read as the stack gate starts to rise, before its coupling kicks x above vdda.
 Vmid mid 0 {vdd / 2}
-Vedge edge 0 {vdd / 10}
+Vstack_off stack_off 0 {0.9 * vdd}
 Vupper upper 0 {vdd - 0.1}
 
 .control
-save v(pulse) v(mid) v(edge) v(upper) v(mim) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) i(viref)
+save v(pulse) v(mid) v(stack_off) v(upper) v(mim) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) i(viref)
 echo "# role current_a period_s" > periods.txt
-let worst_release = 0
-set worst_release = "$&worst_release"
+echo "# current_a period_s release_v swing_v" > resets.txt
 set share = 0
+let tolerance = solver_reltol
+set tolerance = "$&tolerance"
 
-* periods averaged
+* periods read, every one
 set periods = 4
 let last_rise = $periods + 1
 set last_rise = "$&last_rise"
@@ -46,6 +54,7 @@ set last_rise = "$&last_rise"
 foreach current 2e-7 2e-6
   alterparam iin = $current
   reset
+  option reltol=$tolerance
   let period = 125e-15 / $current + 8e-9
 
   * settle for 1 us and 0.5 pC
@@ -53,28 +62,53 @@ foreach current 2e-7 2e-6
   let settle = 1e-6 + 0.5e-12 / $current
   set settle = "$&settle"
   let stop = $settle + ($periods + 2.5) * period
-  let step = period / 40
+  let step = period / 80 * step_scale
   set stop = "$&stop"
   set step = "$&step"
-  tran $step $stop
+  echo "solver: reltol $tolerance, step at most $step s"
+  tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=1 td=$settle
   meas tran t_last when v(pulse)=v(mid) rise=$last_rise td=$settle
   meas tran i_mean avg i(viref) from=$&t_first to=$&t_last
-  let short = v(vdda) - v(xchan.xcore.x)
-  meas tran t_release when v(xchan.xcore.xinteg.g)=v(edge) rise=1 td=$&t_first
-  meas tran release find short at=$&t_release
   let mean_period = (t_last - t_first) / $periods
   echo "ref $&i_mean $&mean_period" >> periods.txt
-  let worst_release = $worst_release
-  if abs(release) gt abs(worst_release)
-    set worst_release = "$&release"
+
+  * each period, and x at the release that opens it
+  * Times come from the waveform in double precision where it matters, because meas
+  * rounds its results to seven digits (10 ps at 40 us) and $& prints six.
+  let x_node = v(xchan.xcore.x)
+  let gate_node = v(xchan.xcore.xinteg.g)
+  let open_level = v(stack_off)[0]
+  let half = v(mid)[0]
+  set half = "$&half"
+  let index = 1
+  while index le $periods
+    let next = index + 1
+    set edge = "$&index"
+    set next = "$&next"
+    meas tran cycle trig v(pulse) val=$half td=$settle rise=$edge targ v(pulse) val=$half td=$settle rise=$next
+    meas tran t_start when v(pulse)=v(mid) rise=$edge td=$settle
+    meas tran t_open when v(xchan.xcore.xinteg.g)=v(stack_off) rise=1 td=$&t_start
+    let t_stop = t_start + cycle + 1n
+    meas tran x_low min v(xchan.xcore.x) from=$&t_start to=$&t_stop
+
+    * refine the stack gate's crossing, then read x the release delay after it
+    let first = floor(mean(time lt t_open - 50p) * length(time) + 0.5)
+    let at = first + floor(mean((time ge t_open - 50p) and (time lt t_open + 50p) and (gate_node lt open_level)) * length(time) + 0.5)
+    let t_read = time[at - 1] + (open_level - gate_node[at - 1]) / (gate_node[at] - gate_node[at - 1]) * (time[at] - time[at - 1]) + release_delay
+    let at = floor(mean(time lt t_read) * length(time) + 0.5)
+    let x_read = x_node[at - 1] + (t_read - time[at - 1]) / (time[at] - time[at - 1]) * (x_node[at] - x_node[at - 1])
+    let release = v(vdda)[0] - x_read
+    let swing = v(vdda)[0] - x_low
+    echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
+    let index = next
   end
 
   * share of the capacitance on x taken by the capacitor, from a slow ramp
   * x is timed from 0.1 V below vdda to 50 mV above its lowest value.
   if $current eq 2e-7
-    meas tran x_low min v(xchan.xcore.x) from=$&t_first to=$&t_last
-    let lower_level = x_low + 0.05
+    meas tran x_bottom min v(xchan.xcore.x) from=$&t_first to=$&t_last
+    let lower_level = x_bottom + 0.05
     meas tran t_upper when v(xchan.xcore.x)=v(upper) fall=1 td=$&t_first
     meas tran t_lower when v(xchan.xcore.x)=$&lower_level fall=1 td=$&t_upper
     meas tran upper_level find v(upper) at=$&t_upper
@@ -84,11 +118,9 @@ foreach current 2e-7 2e-6
     set share = "$&cap_share"
     echo "capacitance on x over the ramp $&c_x_ff fF, of which the capacitor $&c_mim_ff fF"
   end
-  echo "point at $current A: current $&i_mean A, period $&mean_period s, x below vdda as the stack releases $&release V"
+  echo "point at $current A: current $&i_mean A, period $&mean_period s"
 end
 
-let x_release_mv = $worst_release * 1000
-echo "x_release_mv = $&x_release_mv"
 echo "cap_share_pct = $share"
 .endc
 .end
