@@ -29,7 +29,7 @@ Rpd pd_source pd 50
 
 * integration capacitor at this corner, in fF
 * The size must match XC1 in the integrator. The kit's model has no perimeter term.
-.param mim_side=4.7
+.param mim_side=3.8
 Vmim mim 0 {sw_cap_mim_ca * 1e15 * (mim_side + sw_cap_mim_dw * 1e6) * (mim_side + sw_cap_mim_dw * 1e6)}
 
 * thresholds for the measures
