@@ -41,6 +41,15 @@ let gate_op = v(xchan.xcore.xinteg.g)
 let latch_op = v(xchan.xcore.xinteg.q)
 echo "operating point: x $&x_op V, stack gate $&gate_op V, latch $&latch_op V"
 
+* stop where the operating point is not on the branch
+* Where Newton finds no operating point, ngspice hands on the state of a short transient,
+* which is the running channel with the latch at a rail. No kick figure is printed then.
+let supply = v(vdda)
+if (latch_op lt 0.1 * supply) or (latch_op gt 0.9 * supply)
+  echo "the operating point is not on the latch's metastable branch, so no kick is run"
+  quit
+end
+
 * 0.1 fC is 1 mV on about 100 fF
 set kick_c = 1e-16
 
