@@ -390,10 +390,10 @@ foreach name {MLm1 MLm2 MLo1 MLo2 DLa DLb} {
 foreach name {DTa DTb} {
     set size($name) {sky130_fd_pr__pfet_01v8 4 10 1}
 }
-set size(MRgn) {sky130_fd_pr__nfet_01v8 2 0.25 1}
-set size(MRgp) {sky130_fd_pr__pfet_01v8 4 0.25 1}
-set size(MRhn) {sky130_fd_pr__nfet_01v8 0.42 0.5 1}
-set size(MRhp) {sky130_fd_pr__pfet_01v8 0.42 0.5 1}
+set size(MRgn) {sky130_fd_pr__nfet_01v8_lvt 2 0.25 1}
+set size(MRgp) {sky130_fd_pr__pfet_01v8_lvt 4 0.35 1}
+set size(MRhn) {sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1}
+set size(MRhp) {sky130_fd_pr__pfet_01v8_lvt 0.42 0.5 1}
 set size(MHt) {sky130_fd_pr__nfet_01v8 1 8 1}
 set size(MHa) {sky130_fd_pr__nfet_01v8_lvt 4 4 1}
 set size(MHb) {sky130_fd_pr__nfet_01v8_lvt 4 4 1}

@@ -79,10 +79,13 @@ XCc gate vssa sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pF, unity gain n
 
 * Hold the reference-path capacitor at the gate voltage while it is out, so switching it in moves no charge.
 XCr hold vssa sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, a quarter of the unity gain on the reference path
-XMRgn hold sel_ref gate vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so the capacitor reaches the gate past the unity gain
-XMRgp hold selb gate vdda sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the capacitor reaches the gate past the unity gain
-XMRhn hold selb copy vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
-XMRhp hold sel_ref copy vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge
+* Low-threshold switches: at ss, -40 C and 1.62 V a standard pair near 1 V is almost off
+* (NMOS Vgs 0.62 V under its threshold, PMOS subthreshold), so the capacitor charged through
+* megohms. The low-threshold pair stays under 5 kohm (gate) and 60 kohm (hold) from 0.7 to 1.4 V.
+XMRgn hold sel_ref gate vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so the capacitor reaches the gate past the unity gain
+XMRgp hold selb gate vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the capacitor reaches the gate past the unity gain
+XMRhn hold selb copy vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge, tracks within a microsecond
+XMRhp hold sel_ref copy vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small switch, little charge, tracks within a microsecond
 
 * follow the gate onto the held capacitor
 XMHt htail nref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit
