@@ -6,7 +6,7 @@ leccount channel: frame count against the resets on the capacitor
 .include bench/leccount_sink.spice
 .include bench/cosim/leccount_ctrl_cosim.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * controller with 20 us frames at 20 MHz
 .model leccount_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/leccount_cosim.vvp"]

@@ -17,7 +17,7 @@ Cservo vg_svt_servo 0 10u
 Rsvt vg_svt_servo vg_svt 1k
 .include bench/cosim/leccount_ctrl_cosim.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * reference sink, 200 nA then 2 uA during the first blank
 Viref iref iref_sink 0

@@ -5,7 +5,7 @@ leccount clamp_device: drain voltage error on the device path at the operating p
 .include bench/leccount_gate.spice
 .include bench/leccount_sink.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * device 3 selected
 .param sel_ref_level=0 sel3_level={vdig}

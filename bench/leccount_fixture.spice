@@ -8,3 +8,6 @@ Rlvt vg_lvt_source vg_lvt 1k
 
 * controller input on pulse
 Cpulse pulse 0 5f
+
+* controller supply
+Vdig vdig 0 {vdig}

@@ -7,7 +7,7 @@ leccount loop: phase margin of the drain clamp
 Vdda vdda 0 {vdd}
 
 * channel with the sense line broken
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse sense sense_in leccount_channel_core
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse sense sense_in leccount_channel_core
 Vinject sense_in sense dc 0 ac 0
 Iinject 0 sense dc 0 ac 0
 

@@ -4,7 +4,7 @@ leccount startup: supply ramp from an all-zero state
 .include bench/leccount_fixture.spice
 .include bench/leccount_gate.spice
 .include bench/leccount_sink.spice
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * supply ramp from zero
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})

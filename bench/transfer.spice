@@ -7,7 +7,7 @@ leccount transfer: residual after the two-point fit
 .include bench/leccount_gate.spice
 .include bench/leccount_sink.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * reference path selected
 .param sel_ref_level={vdig} sel3_level=0

@@ -5,14 +5,14 @@ leccount wakeup: power-down release to a settled drain
 .include bench/leccount_gate.spice
 .include bench/leccount_sink.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
-* device 3 or the reference path, with an optional change to the reference at 1 us
-.param ref_on=0 to_ref=0 pd_start=1
+* device 3 or the reference path, with an optional change to the reference at t_switch
+.param ref_on=0 to_ref=0 t_switch=30u
 .param sel_ref_start={vdig * ref_on} sel_ref_end={vdig * max(ref_on, to_ref)}
-Vsel_ref sel_ref_source 0 pwl(0 {sel_ref_start} 1u {sel_ref_start} 1.001u {sel_ref_end})
+Vsel_ref sel_ref_source 0 pwl(0 {sel_ref_start} {t_switch} {sel_ref_start} {t_switch + 1n} {sel_ref_end})
 Rsel_ref sel_ref_source sel_ref 50
-Vsel3 sel3_source 0 pwl(0 {vdig - sel_ref_start} 1u {vdig - sel_ref_start} 1.001u {vdig - sel_ref_end})
+Vsel3 sel3_source 0 pwl(0 {vdig - sel_ref_start} {t_switch} {vdig - sel_ref_start} {t_switch + 1n} {vdig - sel_ref_end})
 Rsel3 sel3_source sel3 50
 Vsel_low sel_low 0 0
 Rsel0 sel_low sel0 50
@@ -24,12 +24,22 @@ Rsel6 sel_low sel6 50
 Rsel7 sel_low sel7 50
 
 * power-down falls at t = 0
-Vpd pd_source 0 pwl(0 {vdig * pd_start} 1n 0)
+Vpd pd_source 0 pwl(0 {vdig} 1n 0)
 Rpd pd_source pd 50
 Vnominal nominal 0 {iin}
 
+* copies of the clamp's reference-path switches, turned on and biased at the gate voltage
+* The extracted switches cannot be probed, so these give their on-resistance at the corner.
+Vsw_node sw_node 0 1
+Vsw_gate sw_node sw_gate_end -10m
+Vsw_hold sw_node sw_hold_end -10m
+XSgn sw_gate_end vdda sw_node 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSgp sw_gate_end 0 sw_node vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XShn sw_hold_end vdda sw_node 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XShp sw_hold_end 0 sw_node vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .control
-save v(iref) v(nominal) i(vreplica) v(xchan.xcore.xbank.d3) v(xchan.xcore.xclamp.gate)
+save v(iref) v(nominal) i(vreplica) v(xchan.xcore.xbank.d3) v(xchan.xcore.xclamp.gate) i(vsw_gate) i(vsw_hold)
 
 * set the device gate from the replica
 op
@@ -55,27 +65,47 @@ linearize v(xchan.xcore.xbank.d3)
 wrdata wake_drain.txt v(xchan.xcore.xbank.d3)
 
 * reference path
+* The run lasts well past the 50 us that the blank covers, so a slow settling is read, not cut off.
 alterparam ref_on = 1
 reset
 alter vsvt dc = $gate
-tran 10n 50u
+tran 10n 70u
 let outside = abs(v(iref) - 0.5) gt 0.005
 let last_out = vecmax(time * outside)
 let t_settle_ref_us = last_out * 1e6
+if t_settle_ref_us ge 69.99
+  echo "the reference path is not settled at the end of the run"
+end
 echo "t_settle_ref_us = $&t_settle_ref_us"
+meas tran gate_ref find v(xchan.xcore.xclamp.gate) at=69u
+set gate_ref = "$&gate_ref"
 
-* gate step at the change to the reference path
-* The channel runs on device 3 from its operating point, and sel_ref rises at 1 us. The gate is
-* read 50 ns after the edge, before the loop can answer, so any step is charge moved by the switch.
+* change to the reference after a real wake-up
+* pd falls at 0 with device 3 selected and sel_ref takes over at 30 us. The pin itself rises
+* from vssa, so the error is read once it first reaches the band; what follows is the charge
+* that the held capacitor and the switches move, and the loop's recovery.
 alterparam ref_on = 0
 alterparam to_ref = 1
-alterparam pd_start = 0
 reset
 alter vsvt dc = $gate
-tran 1n 1.1u
-meas tran gate_before find v(xchan.xcore.xclamp.gate) at=0.99u
-meas tran gate_after find v(xchan.xcore.xclamp.gate) at=1.05u
-let gate_step_mv = (gate_after - gate_before) * 1000
-echo "gate_step_mv = $&gate_step_mv"
+tran 10n 85u
+meas tran pin_reached when v(iref)=0.495 rise=1 from=30u
+meas tran pin_high max v(iref) from=pin_reached to=85u
+meas tran pin_low min v(iref) from=pin_reached to=85u
+let pin_error = max(pin_high - 0.5, 0.5 - pin_low)
+let ref_switch_error_mv = pin_error * 1000
+let outside = (abs(v(iref) - 0.5) gt 0.005) * (time gt 30u)
+let last_out = vecmax(time * outside)
+let ref_switch_settle_us = (last_out - 30u) * 1e6
+echo "ref_switch_error_mv = $&ref_switch_error_mv"
+echo "ref_switch_settle_us = $&ref_switch_settle_us"
+
+* switch on-resistance at the reference path's gate voltage
+alter vsw_node dc = $gate_ref
+op
+let r_gate_switch_kohm = 0.01 / i(vsw_gate) / 1000
+let r_hold_switch_kohm = 0.01 / i(vsw_hold) / 1000
+echo "r_gate_switch_kohm = $&r_gate_switch_kohm"
+echo "r_hold_switch_kohm = $&r_hold_switch_kohm"
 .endc
 .end
