@@ -82,18 +82,22 @@ set gate_ref = "$&gate_ref"
 
 * change to the reference after a real wake-up
 * pd falls at 0 with device 3 selected and sel_ref takes over at 30 us. The pin itself rises
-* from vssa, so the error is read once it first reaches the band; what follows is the charge
-* that the held capacitor and the switches move, and the loop's recovery.
+* from vssa, which takes under a microsecond, so the error is read from 1 us after the pin
+* passes 0.45 V; what remains is the charge moved by the held capacitor and the switches, and
+* the loop's recovery. The settling time counts from the switch.
 alterparam ref_on = 0
 alterparam to_ref = 1
 reset
 alter vsvt dc = $gate
 tran 10n 85u
-meas tran pin_reached when v(iref)=0.495 rise=1 from=30u
-meas tran pin_high max v(iref) from=pin_reached to=85u
-meas tran pin_low min v(iref) from=pin_reached to=85u
-let pin_error = max(pin_high - 0.5, 0.5 - pin_low)
-let ref_switch_error_mv = pin_error * 1000
+meas tran pin_rising when v(iref)=0.45 rise=1 from=30u
+let pin_read = pin_rising + 1u
+set pin_read = "$&pin_read"
+meas tran pin_high max v(iref) from=$pin_read to=85u
+meas tran pin_low min v(iref) from=$pin_read to=85u
+let above = pin_high - 0.5
+let below = pin_low - 0.5
+let ref_switch_error_mv = 1000 * ((abs(above) gt abs(below)) * above + (abs(above) le abs(below)) * below)
 let outside = (abs(v(iref) - 0.5) gt 0.005) * (time gt 30u)
 let last_out = vecmax(time * outside)
 let ref_switch_settle_us = (last_out - 30u) * 1e6
