@@ -50,10 +50,31 @@ meas dc gate when i(vreplica)=$target
 set gate = "$&gate"
 echo "device gate $gate V"
 
-* device path
+* reference path
+* The run lasts well past the 50 us that the blank covers, so a slow settling is read, not cut off.
+alterparam ref_on = 1
+reset
 alter vsvt dc = $gate
-tran 10n 20u
-let outside = abs(v(xchan.xcore.xbank.d3) - 0.5) gt 0.005
+tran 10n 60u
+let outside = abs(v(iref) - 0.5) gt 0.005
+let last_out = vecmax(time * outside)
+let t_settle_ref_us = last_out * 1e6
+if t_settle_ref_us ge 59.99
+  echo "the reference path is not settled at the end of the run"
+end
+echo "t_settle_ref_us = $&t_settle_ref_us"
+meas tran gate_ref find v(xchan.xcore.xclamp.gate) at=59u
+set gate_ref = "$&gate_ref"
+
+* device path, then a change to the reference
+* pd falls at 0 with device 3 selected, and sel_ref takes over at 30 us.
+alterparam ref_on = 0
+alterparam to_ref = 1
+reset
+alter vsvt dc = $gate
+tran 10n 60u
+set wake_plot = $curplot
+let outside = (abs(v(xchan.xcore.xbank.d3) - 0.5) gt 0.005) * (time lt 30u)
 let last_out = vecmax(time * outside)
 let t_settle_us = last_out * 1e6
 meas tran drain_high max v(xchan.xcore.xbank.d3) from=15u to=20u
@@ -61,48 +82,36 @@ meas tran drain_low min v(xchan.xcore.xbank.d3) from=15u to=20u
 let ripple_mv = (drain_high - drain_low) * 1000
 echo "t_settle_us = $&t_settle_us"
 echo "ripple_mv = $&ripple_mv"
-linearize v(xchan.xcore.xbank.d3)
-wrdata wake_drain.txt v(xchan.xcore.xbank.d3)
 
-* reference path
-* The run lasts well past the 50 us that the blank covers, so a slow settling is read, not cut off.
-alterparam ref_on = 1
-reset
-alter vsvt dc = $gate
-tran 10n 70u
-let outside = abs(v(iref) - 0.5) gt 0.005
-let last_out = vecmax(time * outside)
-let t_settle_ref_us = last_out * 1e6
-if t_settle_ref_us ge 69.99
-  echo "the reference path is not settled at the end of the run"
-end
-echo "t_settle_ref_us = $&t_settle_ref_us"
-meas tran gate_ref find v(xchan.xcore.xclamp.gate) at=69u
-set gate_ref = "$&gate_ref"
-
-* change to the reference after a real wake-up
-* pd falls at 0 with device 3 selected and sel_ref takes over at 30 us. The pin itself rises
-* from vssa, which takes under a microsecond, so the error is read from 1 us after the pin
-* passes 0.45 V; what remains is the charge moved by the held capacitor and the switches, and
-* the loop's recovery. The settling time counts from the switch.
-alterparam ref_on = 0
-alterparam to_ref = 1
-reset
-alter vsvt dc = $gate
-tran 10n 85u
+* The pin itself rises from vssa, which takes under a microsecond, so its error is read from
+* 1 us after it passes 0.45 V; what remains is the charge moved by the held capacitor and
+* the switches, and the loop's recovery. The settling time counts from the switch.
 meas tran pin_rising when v(iref)=0.45 rise=1 from=30u
 let pin_read = pin_rising + 1u
 set pin_read = "$&pin_read"
-meas tran pin_high max v(iref) from=$pin_read to=85u
-meas tran pin_low min v(iref) from=$pin_read to=85u
+meas tran pin_high max v(iref) from=$pin_read to=60u
+meas tran pin_low min v(iref) from=$pin_read to=60u
 let above = pin_high - 0.5
 let below = pin_low - 0.5
 let ref_switch_error_mv = 1000 * ((abs(above) gt abs(below)) * above + (abs(above) le abs(below)) * below)
 let outside = (abs(v(iref) - 0.5) gt 0.005) * (time gt 30u)
 let last_out = vecmax(time * outside)
 let ref_switch_settle_us = (last_out - 30u) * 1e6
+if ref_switch_settle_us ge 29.99
+  echo "the reference pin is not settled at the end of the run"
+end
 echo "ref_switch_error_mv = $&ref_switch_error_mv"
 echo "ref_switch_settle_us = $&ref_switch_settle_us"
+
+* write the device path's first 20 us for the plots
+linearize v(xchan.xcore.xbank.d3)
+set drain_plot = $curplot
+setplot new
+let time_wake = {$drain_plot}.time[0,2000]
+let drain_wake = {$drain_plot}.v(xchan.xcore.xbank.d3)[0,2000]
+setscale time_wake
+wrdata wake_drain.txt drain_wake
+setplot $wake_plot
 
 * switch on-resistance at the reference path's gate voltage
 alter vsw_node dc = $gate_ref
