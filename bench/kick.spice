@@ -31,10 +31,13 @@ Vlower lower 0 {vdd - 0.55}
 Vnominal nominal 0 {iin}
 
 .control
-save v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(xchan.xcore.xinteg.q)
+save v(vdda) v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(xchan.xcore.xinteg.q)
 
 * find the equilibrium
-* It lies on the latch's metastable branch, with the latch and the stack half on.
+* It lies on the latch's metastable branch, with the latch and the stack half on. Where
+* Newton fails, ngspice's transient operating point runs the oscillating channel, so it is
+* cut to 1 us.
+optran 1 1 1 10n 1u 0
 op
 let x_op = v(xchan.xcore.x)
 let gate_op = v(xchan.xcore.xinteg.g)

@@ -7,8 +7,10 @@ Findings R1 to R11 come from the first review, and C1 and C2 from a second readi
 V1 to V9 come from a review of the first cut, whose netlists, testbenches and figures were read and
 some of whose runs were repeated. W1 to W8 come from a review of the changed clamp plan (reference
 compensation, operating points of the pair and sinks, shielding of the cascode) by a reviewer who had
-only the specification and the plan and worked the cases by hand from the kit's model cards. A test
-named here as pending is listed in ``signoff/pending`` until it is built.
+only the specification and the plan and worked the cases by hand from the kit's model cards. X1 to
+X15 come from a review of the drawn blocks, the model and the controller, which repeated runs of
+the landed channel, and Y1 to Y5 from a review of the revised plan (the reset latch, the column
+multiplexer, the scan mode and the split supplies). A test named here as pending is listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +244,138 @@ named here as pending is listed in ``signoff/pending`` until it is built.
        At ff, 125 C, 1.62 V it reads 0.82 V, and Q at the passive crossings leaves its budget; both
        stay listed.
      - ``make crossings``; ``signoff/pending``.
+   * - X1
+     - At reltol 1e-4 with steps of a fortieth of a period, the solver landed inside the 50 to 100
+       ps reset event with the stack half on. At tt and -40 C, 6 of 37 periods at 100 nA came out
+       up to 10.9% short, and the transfer testbench's four-period average carried such periods
+       into the fit.
+     - blocks
+     - Every testbench that reads periods runs at reltol 1e-5 with steps of at most an eightieth of
+       a period (channel_cal at 10 ns), reads every period in its window and prints the spread
+       about the linear trend and x at release. ``make convergence`` compares each testbench with
+       reltol ten times tighter and with the step bound halved.
+     - Rows ``period_spread`` and ``release_spread`` on ``transfer``; ``charge``, ``integ_alone``,
+       ``channel_cal`` and the model's block runs print the same figures; ``make convergence``,
+       recorded in the design notes.
+   * - X2
+     - The hold was a timer that started from wherever h had stopped, so a reset that left h partly
+       discharged released the stack with x between 1.06 and 1.78 V.
+     - blocks
+     - The reset is a latch set by the detector and cleared by a restore detector on x with a
+       higher threshold, followed by a release timer that starts from the latch at a full rail.
+     - ``thresholds`` (row ``restore_window``), ``integ_modes`` (row ``integ_modes``), row
+       ``release_spread``, ``make crossings``.
+   * - X3
+     - The kick row counted pulses, and partial restores add pulses, so it passed on artifacts.
+     - blocks
+     - The kick testbench counts only resets that bring x back within 20 mV of vdda while the stack
+       is on, at reltol 1e-5.
+     - Row ``equilibrium_escape``.
+   * - X4
+     - Both layout scripts carry a general track router, and the clamp is 24,513 um2.
+     - blocks
+     - The hand-placed redraw of both blocks follows the reset latch. The integrator was redrawn
+       here for the latch with the existing script.
+     - Open, listed with the redraw of the blocks.
+   * - X5
+     - The input pair's drains and inputs are not mirror-wired.
+     - minor
+     - As X4.
+     - Open, with the redraw.
+   * - X6
+     - A change of finger count leaves columns unwired until extraction, and Cr is 38 um square
+       against the generator's 30 um limit.
+     - minor
+     - As X4.
+     - Open, with the redraw.
+   * - X7
+     - The holder and shift pairs have no dummies and different neighbours, and the tail is not
+       built from units of its diode.
+     - minor
+     - As X4.
+     - Open, with the redraw.
+   * - X8
+     - ilogic_ua came from the 100 C Liberty without the clock tree.
+     - minor
+     - The flow testbench simulates every cell type of the routed netlist from the kit's cell SPICE
+       at ff, 125 C, 1.98 V over all its input states and sums over every instance, clock tree
+       included.
+     - ``flow`` prints ``ilogic_ua`` and its method; ``tests/measure_test.tcl``.
+   * - X9
+     - Figures disagreed between the datasheet and the README, and the datasheet's controller
+       figures came from the first cut.
+     - minor
+     - ``scripts/leccount_values.tcl`` collects one run's figures into ``spec/values.csv``, and
+       ``scripts/leccount_datasheet.tcl`` writes the datasheet's characteristics, the README's
+       results and the open items from it.
+     - ``tests/values_test.tcl``; ``make datasheet``.
+   * - X10
+     - The controller testbench passed a controller whose pd no longer gates the selects, and one
+       that takes a one-cycle sel_code at a frame end.
+     - minor
+     - New cases for pd and for short codes around the frame end, and a planted fault for each.
+     - Faults ``ctrl_select_ungated`` and ``ctrl_code_unfiltered``.
+   * - X11
+     - ``make`` printed only ranges, failed inside Magic without PDK_ROOT, the fit accepted a dead
+       time of -53 ns, and ``make plots`` did not say what it needs.
+     - minor
+     - ``make`` prints the six readings and their errors, stops with a message without PDK_ROOT,
+       the fit rejects a dead time of zero or below, and ``make plots`` names the run it needs.
+     - ``tests/fit_test.tcl``; a fresh clone.
+   * - X12
+     - The datasheet lacked what an integrator needs.
+     - minor
+     - An integration section: supplies, pulse, count of 0, gate range, frame_cycles, areas and
+       pins.
+     - Read.
+   * - X13
+     - The held capacitor's switches barely conducted at ss, -40 C with the gate near 1 V, so the
+       reference path settled at 51.4 us.
+     - blocks
+     - Low-threshold switches for the held capacitor.
+     - Row ``reference_settling`` on ``wakeup.t_settle_ref_us``.
+   * - X14
+     - gate_step_mv was read 50 ns after the switch from a state where the hold node already
+       equalled the follower.
+     - minor
+     - The wakeup testbench switches to the reference 30 us after pd falls and reads how far and
+       how long the drain leaves 0.5 V +- 5 mV.
+     - ``wakeup`` prints the switch's excursion and its time outside the window.
+   * - X15
+     - With vdig at 1.62 V and vdda at 1.98 V, power-down drew 5.30 uA at ff and 125 C.
+     - blocks
+     - Every vdig input is level-shifted once into vdda, and only NMOS gates see a vdig level.
+     - Row ``powerdown_split`` at ff_hot with vdig at 1.62 V; ``powerdown`` prints the input
+       stages' share.
+   * - Y1
+     - Idle switch ports on the lines leak about 70 pA each at ff, 125 C, and the reference and a
+       device would see different numbers of them.
+     - blocks
+     - T-switches with parked middles in the column multiplexer.
+     - Open, with the column multiplexer.
+   * - Y2
+     - Every PMOS gated from vdig has only 0.36 V of drive with vdig 0.36 V below vdda.
+     - blocks
+     - As X15, with the input stages under 50 nA in power-down.
+     - As X15.
+   * - Y3
+     - 1% of the swing at release moves Q by 1%, a skewed inverter alone cannot set the restore
+       threshold over the corners, and the reading instant decides the release figure.
+     - minor
+     - x at release is read 2 ns after the stack gate passes 90% of vdda, its spread is held to
+       0.1% of the swing, and the restore threshold is shown at every corner and crossing with the
+       gate capacitance it adds.
+     - Row ``release_spread``; ``thresholds`` prints ``restore_mv`` and ``restore_cap_ff``; ``make
+       crossings``.
+   * - Y4
+     - On a linear ramp the maximum step, not reltol, sets the step, and periods at 50 nA drift
+       with settling.
+     - minor
+     - Each period testbench bounds its step, and the spread is taken about a linear trend.
+     - ``make convergence``, recorded in the design notes.
+   * - Y5
+     - A half-on DC state always exists on the latch's metastable branch.
+     - minor
+     - It must be unstable: the kick testbench starts from the operating point on the branch and
+       counts full restores after a kick of under 1 mV either way.
+     - Row ``equilibrium_escape``.
