@@ -8,7 +8,7 @@ Vdda vdda 0 {vdd}
 Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
 * device 3 or the reference path, with an optional change to the reference at t_switch
-.param ref_on=0 to_ref=0 t_switch=30u
+.param ref_on=0 to_ref=0 t_switch=20u
 .param sel_ref_start={vdig * ref_on} sel_ref_end={vdig * max(ref_on, to_ref)}
 Vsel_ref sel_ref_source 0 pwl(0 {sel_ref_start} {t_switch} {sel_ref_start} {t_switch + 1n} {sel_ref_end})
 Rsel_ref sel_ref_source sel_ref 50
@@ -55,26 +55,27 @@ echo "device gate $gate V"
 alterparam ref_on = 1
 reset
 alter vsvt dc = $gate
-tran 10n 60u
+tran 10n 55u
 let outside = abs(v(iref) - 0.5) gt 0.005
 let last_out = vecmax(time * outside)
 let t_settle_ref_us = last_out * 1e6
-if t_settle_ref_us ge 59.99
+if t_settle_ref_us ge 54.99
   echo "the reference path is not settled at the end of the run"
 end
 echo "t_settle_ref_us = $&t_settle_ref_us"
-meas tran gate_ref find v(xchan.xcore.xclamp.gate) at=59u
+meas tran gate_ref find v(xchan.xcore.xclamp.gate) at=54u
 set gate_ref = "$&gate_ref"
 
 * device path, then a change to the reference
-* pd falls at 0 with device 3 selected, and sel_ref takes over at 30 us.
+* pd falls at 0 with device 3 selected, and sel_ref takes over at 20 us, once the device
+* path has settled.
 alterparam ref_on = 0
 alterparam to_ref = 1
 reset
 alter vsvt dc = $gate
-tran 10n 60u
+tran 10n 35u
 set wake_plot = $curplot
-let outside = (abs(v(xchan.xcore.xbank.d3) - 0.5) gt 0.005) * (time lt 30u)
+let outside = (abs(v(xchan.xcore.xbank.d3) - 0.5) gt 0.005) * (time lt 20u)
 let last_out = vecmax(time * outside)
 let t_settle_us = last_out * 1e6
 meas tran drain_high max v(xchan.xcore.xbank.d3) from=15u to=20u
@@ -86,18 +87,18 @@ echo "ripple_mv = $&ripple_mv"
 * The pin itself rises from vssa, which takes under a microsecond, so its error is read from
 * 1 us after it passes 0.45 V; what remains is the charge moved by the held capacitor and
 * the switches, and the loop's recovery. The settling time counts from the switch.
-meas tran pin_rising when v(iref)=0.45 rise=1 from=30u
+meas tran pin_rising when v(iref)=0.45 rise=1 from=20u
 let pin_read = pin_rising + 1u
 set pin_read = "$&pin_read"
-meas tran pin_high max v(iref) from=$pin_read to=60u
-meas tran pin_low min v(iref) from=$pin_read to=60u
+meas tran pin_high max v(iref) from=$pin_read to=35u
+meas tran pin_low min v(iref) from=$pin_read to=35u
 let above = pin_high - 0.5
 let below = pin_low - 0.5
 let ref_switch_error_mv = 1000 * ((abs(above) gt abs(below)) * above + (abs(above) le abs(below)) * below)
-let outside = (abs(v(iref) - 0.5) gt 0.005) * (time gt 30u)
+let outside = (abs(v(iref) - 0.5) gt 0.005) * (time gt 20u)
 let last_out = vecmax(time * outside)
-let ref_switch_settle_us = (last_out - 30u) * 1e6
-if ref_switch_settle_us ge 29.99
+let ref_switch_settle_us = (last_out - 20u) * 1e6
+if ref_switch_settle_us ge 14.99
   echo "the reference pin is not settled at the end of the run"
 end
 echo "ref_switch_error_mv = $&ref_switch_error_mv"

@@ -279,8 +279,7 @@ proc ::leccount::model::main {} {
     cd $dir
 
     # Simulate the blocks at the corner
-    # Average eight periods a current, so that one short period moves a dead time by an eighth
-    simulate transfer bench/transfer.spice {{set periods = 4} {set periods = 8}}
+    simulate transfer bench/transfer.spice
     set leakage_figures [simulate leakage bench/leccount_leakage.spice]
     set wake_figures [simulate wakeup bench/wakeup.spice {{.param iin=1u } {.param iin=1e-7 }}]
 
