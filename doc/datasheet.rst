@@ -16,7 +16,7 @@ leccount channel datasheet
 The leccount channel measures the drain current of one of eight on-die test transistors, or of a
 reference input, from 100 nA to 2 uA while it holds the selected drain at 0.5 V. The current flows
 through a regulated NMOS cascode into an integration node x, which it discharges from vdda to the
-threshold of an inverter. A self-timed pulse then resets x to vdda, and the controller counts the
+threshold of an inverter. A reset latch then restores x to vdda, and the controller counts the
 resets in a frame of programmable length. The reset period is
 
 .. math::
@@ -58,9 +58,11 @@ Blocks
     | 8 DUTs, force  |  force      | amp gate |     |
     | and sense TGs, |<------------| cascode  |---- x ----[cap_mim]-- vssa
     | ref switch     |             +----------+     |
-    +---+------------+                          3-inverter detector --> pulse
-      iref   sel[7:0] sel_ref pd                      |
-                   ^                                  v
+    +---+------------+                       detector, reset latch --> pulse
+      iref   sel[7:0] sel_ref pd (vdda)               |
+                   ^                                  |
+             leccount_shift (vdig to vdda)            v
+                   ^                                  |
                    +------------- leccount_ctrl <-----+  clk rst_n sel_code frame_cycles
                                    count valid ovf
 
@@ -82,8 +84,14 @@ Blocks
        the force line. With
        sel_ref set, extra compensation is switched onto the cascode gate.
    * - leccount_integ
-     - cap_mim_m3_1 integration capacitor on x, a stacked long-channel PMOS reset switch and a
-       three-inverter self-timed detector whose last stage drives pulse through a buffer.
+     - cap_mim_m3_1 integration capacitor on x, a stacked long-channel PMOS reset switch, a
+       threshold detector near 0.9 V and a reset latch. The detector sets the latch, which turns the
+       stack on and starts pulse. A second detector on x with a higher threshold clears the latch
+       once x is restored, and a short timer then releases the stack. In power-down the latch is
+       held set.
+   * - leccount_shift
+     - Ten level shifters that take sel0 to sel7, sel_ref and pd from vdig into vdda once, for the
+       bank, the clamp and the integrator.
    * - leccount_ctrl
      - Synthesised controller: Gray-coded reset counter in the pulse domain, synchronizer, 16-bit
        saturating frame counter, selection, blanking and overflow.
@@ -113,6 +121,10 @@ Pins
    * - vdda, vssa
      - supply
      - 1.62 to 1.98 V. vssa is also the source of every test transistor.
+   * - vdig
+     - supply
+     - The controller's supply, 1.62 to 1.98 V, above or below vdda. It feeds only the input
+       stages of the level shifters.
    * - vd
      - analog in
      - Drain reference, 0.5 V. It drives a gate only.

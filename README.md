@@ -3,7 +3,7 @@
 leccount-monitor is a device-health monitor channel for automotive SoCs on SKY130. The hard macro
 measures the drain current of on-die test transistors from 100 nA to 2 uA while a regulated clamp
 holds each drain at 0.5 V. The current is converted by current-mode single-slope integration: it
-discharges a capacitor from the supply to an inverter threshold, a self-timed pulse resets the
+discharges a capacitor from the supply to an inverter threshold, a reset latch restores the
 capacitor, and a controller counts resets in a programmable frame. A two-point calibration with
 reference currents of 200 nA and 2 uA fits the charge per count and the reset dead time, and a
 reading is then I = Q / (T - td), with T the frame length over the count.
@@ -16,9 +16,11 @@ reading is then I = Q / (T - td), with T the frame length over the count.
  | 8 DUTs, force  |  force      | amp gate |     |
  | and sense TGs, |<------------| cascode  |---- x ----[cap_mim]-- vssa
  | ref switch     |             +----------+     |
- +---+------------+                          3-inverter detector --> pulse
-   iref   sel[7:0] sel_ref pd                      |
-                ^                                  v
+ +---+------------+                       detector, reset latch --> pulse
+   iref   sel[7:0] sel_ref pd (vdda)               |
+                ^                                  |
+          leccount_shift (vdig to vdda)            v
+                ^                                  |
                 +------------- leccount_ctrl <-----+  clk rst_n sel_code frame_cycles
                                 count valid ovf
 ```
