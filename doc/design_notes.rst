@@ -12,6 +12,31 @@ Clamp
 
 The entries of the rework come first, then those of the first cut.
 
+Reference-path switches near off at ss_cold
+   The held capacitor's switches were standard transmission gates. With the cascode gate near 1 V
+   at ss, -40 C and 1.62 V, the nfet had 0.62 V of gate drive against a threshold near 0.95 V and
+   the pfet was subthreshold, so they read 828 kohm and 5.27 Mohm (``wakeup``, ss_cold, 100 nA,
+   scratch run with the timer reset). The reference path settled at 51.4 us, and a change to the
+   reference 30 us after wake-up left the pin 16.9 mV low for 17.3 us. The switches are now
+   low-threshold devices (nfet 2/0.25 and pfet 4/0.35 um to the gate, 0.42/0.5 um to the
+   follower). They read 3.7 and 66 kohm at ss_cold, and the reference path settles in 36.6 us
+   there (``wakeup``, ss_cold, 100 nA, scratch run with the latch).
+
+Gate step read at a settled hold node
+   The old gate step started with the hold node already equal to the follower and was read 50 ns
+   after the edge, so it missed the sag that followed. The wakeup testbench now switches to the
+   reference 20 us after pd falls, once the device path has settled. It reads the pin's worst
+   error from 1 us after the pin's own rise from vssa, and the settling time from the switch.
+
+Half-on input stages with split supplies
+   With vdig at 1.62 V and vdda at 1.98 V (ff, 125 C), every pfet gated from a vdig line kept
+   0.36 V of drive, and power-down drew 5.30 uA. Each vdig line now passes once through a shifter
+   in leccount_shift, so only nfet gates see vdig levels. All its devices are 0.5 um long, because
+   at 0.15 um a pair of shifters leaked 43 nA at ff_hot against about 0.1 nA at 0.5 um. Power-down
+   read 0.166 uA with vdig at 1.62 V, of which the ten input stages took 0.85 nA (``powerdown``,
+   ff_hot, scratch run with the timer reset). The shifters also work with vdig above vdda
+   (``wakeup``, ss_cold, vdig 1.98 V).
+
 Squeezed input pair at ff_hot
    With the wells of the weak-inversion pair tied to the tail, the tail sat at 0.63 V and the fold
    nodes at 0.61 V at ff_hot, and the drain error read +12 mV (scratch operating point, 100 nA).
@@ -370,6 +395,40 @@ Tcl names in the layout scripts
 Testbenches
 -----------
 
+Solver stepped across the reset
+   At reltol 1e-4 with steps of a fortieth of a period, a 6 ns step landed inside the 50 to 100 ps
+   reset and left the stack half on, so single periods came out up to 11% short. reltol 1e-5 fixed
+   most of it, but at 50 nA, tt and -40 C one period in four was still 1% short and its release
+   0.1% of the swing off (``transfer``, scratch run with the timer reset). The period testbenches
+   now use reltol 1e-5 with steps of at most an eightieth of a period, set again after every
+   ``reset`` because ngspice restores the netlist's options there. The spread at that point fell
+   to 0.006%.
+
+meas rounds its results
+   meas keeps seven significant digits (10 ps at 40 us) and ``$&`` prints six. Periods taken from
+   absolute edge times were quantized to 10 ps (0.018% at 2 uA in channel_cal), and x read with
+   ``at=`` jittered by 100 ps (1.6 mV, 0.18% of the swing). Each period now comes from a trig and
+   targ measure, and the gate crossing and x at release are interpolated from the waveforms.
+
+channel_cal calibrated on unsettled edges
+   Its 200 nA window opened 20 us after power-down, while the reference path was still settling,
+   and the periods rose from 481 to 530 ns through the window (2.6% spread). With the windows at
+   26 and 44 us the spread fell to 0.05% and error_pct from 0.64% to 0.12% (``channel_cal``, tt,
+   scratch run with the timer reset).
+
+reltol 1e-5 leaves a small bias
+   Against reltol 1e-6 the periods are up to 0.015% short, almost the same at every current
+   (``transfer`` at tt and -40 C, ``integ_alone``, scratch runs with the timer reset). reltol 1e-6
+   removes it at about 2.3 times the run time, which the CI budget does not allow, so
+   ``signoff/pending`` lists it.
+
+Long wakeup runs at 2 uA
+   The reworked wakeup testbench ran 60 us on the reference path and 60 us on the device path with
+   the change to the reference at 30 us, and at 2 uA a run took 14 to 27 minutes on a loaded
+   machine. The cost comes from the resets once the current flows, about 1000 time points a
+   microsecond, not from the wake-up itself. The runs now last 55 and 35 us, with the change at
+   20 us, once the device path has settled.
+
 Drain error from the operating point
    The drain_error row runs 270 times, and the transient over whole periods took about 47 s a run.
    The clamp testbench now reads the drain error from an operating point of the running channel,
@@ -539,6 +598,31 @@ Planted fault for the model
 
 Controller flow
 ---------------
+
+Controller leakage from the Liberty
+   The controller's leakage was the sum of the ff_100C_1v95 Liberty over the synthesised cells
+   only. It is now taken from the kit's cell SPICE in ngspice at ff, 125 C, 1.98 V, on every
+   routed instance, and reads 1.333 uA against 4.42 uA (``flow``, scratch run). That Liberty
+   leaks about 27 times more than the kit's SPICE at its own conditions (inv_1: 3.9 nA against
+   0.14 nA).
+
+Ringing supply currents
+   Supply currents from a trapezoidal transient rang by about 360 nA step to step on an inverter
+   that leaks 1 nA, long after the nodes had settled. The leakage runs use gear integration.
+
+Start-up settings of the cell SPICE
+   The kit's cell netlists must run with ``ngbehavior=hsa``, the kit's own start-up setting.
+   Without it the total read 1.56 uA instead of 1.333 uA. The leakage script writes its own
+   ``.spiceinit`` in its work folder, so the figure does not depend on the caller.
+
+Slow inner nodes of stacks
+   Leakage charges the middle nodes of series stacks with time constants near a microsecond.
+   Reading 20 ns into each input step was up to 4% off for a cell, so each step is held 1 us and
+   the total must move less than 1% between two read times in each step.
+
+Junction leakage left out
+   The kit's cell netlists carry no junction areas, so junction leakage is not in the figure. On
+   an inverter with junction areas added it raised the current by 1 to 8% at 125 C.
 
 Undriven outputs in the leakage netlist
    Yosys ``check -assert`` reported every output of the mapped controller as undriven, because
