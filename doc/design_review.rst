@@ -333,20 +333,20 @@ multiplexer, the scan mode and the split supplies). A test named here as pending
        reference path settled at 51.4 us.
      - blocks
      - Low-threshold switches for the held capacitor.
-     - Row ``reference_settling`` on ``wakeup.t_settle_ref_us``.
+     - Row ``reference_path_settling`` on ``wakeup.t_settle_ref_us``.
    * - X14
      - gate_step_mv was read 50 ns after the switch from a state where the hold node already
        equalled the follower.
      - minor
-     - The wakeup testbench switches to the reference 30 us after pd falls and reads how far and
+     - The wakeup testbench switches to the reference 20 us after pd falls and reads how far and
        how long the drain leaves 0.5 V +- 5 mV.
      - ``wakeup`` prints the switch's excursion and its time outside the window.
    * - X15
      - With vdig at 1.62 V and vdda at 1.98 V, power-down drew 5.30 uA at ff and 125 C.
      - blocks
      - Every vdig input is level-shifted once into vdda, and only NMOS gates see a vdig level.
-     - Row ``powerdown_split`` at ff_hot with vdig at 1.62 V; ``powerdown`` prints the input
-       stages' share.
+     - Rows ``powerdown_split_supply`` and ``input_stage_powerdown`` at ff_hot with vdig at
+       1.62 V; row ``level_shift``.
    * - Y1
      - Idle switch ports on the lines leak about 70 pA each at ff, 125 C, and the reference and a
        device would see different numbers of them.
