@@ -274,26 +274,26 @@ multiplexer, the scan mode and the split supplies). A test named here as pending
    * - X4
      - Both layout scripts carry a general track router, and the clamp is 24,513 um2.
      - blocks
-     - The hand-placed redraw of both blocks follows the reset latch. The integrator was redrawn
-       here for the latch with the existing script.
-     - Open, listed with the redraw of the blocks.
+     - The hand-placed redraw of both blocks follows the reset latch. Until then the integrator
+       is drawn for the latch with the existing script.
+     - Open, listed in ``signoff/pending`` as ``layout_redraw``.
    * - X5
      - The input pair's drains and inputs are not mirror-wired.
      - minor
      - As X4.
-     - Open, with the redraw.
+     - Open, with ``layout_redraw``.
    * - X6
      - A change of finger count leaves columns unwired until extraction, and Cr is 38 um square
        against the generator's 30 um limit.
      - minor
      - As X4.
-     - Open, with the redraw.
+     - Open, with ``layout_redraw``.
    * - X7
      - The holder and shift pairs have no dummies and different neighbours, and the tail is not
        built from units of its diode.
      - minor
      - As X4.
-     - Open, with the redraw.
+     - Open, with ``layout_redraw``.
    * - X8
      - ilogic_ua came from the 100 C Liberty without the clock tree.
      - minor
