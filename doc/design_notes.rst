@@ -422,6 +422,29 @@ reltol 1e-5 leaves a small bias
    removes it at about 2.3 times the run time, which the CI budget does not allow, so
    ``signoff/pending`` lists it.
 
+Convergence of the period testbenches
+   ``make convergence`` reruns each period testbench at tt with reltol 1e-6 and with the step bound
+   halved, and prints the largest change of any period. It has not been run whole on the reset
+   latch. The comparisons below were made by hand with ``scripts/leccount_periods.tcl compare`` on
+   the timer reset, and the 0.01% aim is not met against the tighter reltol, which
+   ``signoff/pending`` lists.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Step bound halved
+        - reltol 1e-6
+      * - ``transfer``, tt, -40 C, an eightieth of a period
+        - 0.0075%
+        - 0.0148%
+      * - ``transfer``, tt, 27 C, a fortieth of a period
+        - not run
+        - 0.0100%
+      * - ``integ_alone``, a fortieth of a period
+        - 0.0047%
+        - 0.0113%
+
 Long wakeup runs at 2 uA
    The reworked wakeup testbench ran 60 us on the reference path and 60 us on the device path with
    the change to the reference at 30 us, and at 2 uA a run took 14 to 27 minutes on a loaded
