@@ -95,6 +95,7 @@ make            # build the controller image and the layouts, then convert six c
 make count      # count a frame with the controller in the channel at typical (about 6 minutes)
 make calibrate  # read a device through the two-point calibration at typical (about 12 minutes)
 make crossings  # run the short testbenches once at every crossing of the ranges
+make convergence # rerun each period testbench at typical with reltol ten times tighter and with half the step, and print the largest change of a period
 make model      # fit the channel model at typical and read eight currents through it (about 2 minutes)
 make flow       # take the controller through the stock OpenROAD flow time it and measure its leakage (about 7 minutes)
 make plots      # draw the datasheet's plots from a whole signoff run (RUN=build/signoff by default)
@@ -113,13 +114,14 @@ matplotlib 3.11.2 from PyPI into a virtual environment in build/.
 
 | Folder | Contents |
 |---|---|
-| spice/ | the bank, clamp and integrator subcircuits and the analog top |
+| spice/ | the bank, clamp, integrator and level-shifter subcircuits and the analog top |
 | layout/ | the Magic scripts that draw the clamp and the integrator |
 | rtl/ | the conversion controller |
 | model/ | the real-number model of the channel |
 | flow/ | the controller's set-up for the stock OpenROAD flow on sky130hd, its constraints and its timing script |
 | bench/ | the ngspice testbenches and the controller's co-simulation wrapper |
-| scripts/ | the two-point fit, the model testbench, the logic leakage, the plots, the layout pictures and the run-time table |
+| scripts/ | the two-point fit, the period spread, the model testbench, the logic leakage, the run values and the datasheet generator, the plots, the layout pictures and pins, and the run-time table |
 | tests/ | the tests of the fit and of the flow and leakage measurements, with their cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the configuration of the crossings and the device-path runs, outside CI |
+| spec/ | the figures of the run behind the datasheet and the results below, written by scripts/leccount_values.tcl |
 | doc/ | the datasheet with its plots, the design review table, the design notes and the run times |
