@@ -13,9 +13,11 @@ Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 Vpd pd_source 0 0
 Rpd pd_source pd 50
 
-* The operating point of the running channel has x at the detector's equilibrium, at the bottom
-* of its ramp. It agrees with the mean over whole periods of the transient testbench
-* clamp_periods within 0.5 mV at every corner and current, as the design notes record.
+* hold x at the middle of its ramp
+* With the reset latch the running channel has no stable operating point, and Newton finds none
+* at some corners, so x is held as in the noise testbench. The shield cascode keeps the held x
+* off the force line.
+Vhold_x xchan.xcore.x 0 {vdd - 0.45}
 .control
 save v(iref) v(vd) v(xchan.xcore.x)
 op

@@ -12,6 +12,12 @@ Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 .include bench/leccount_select.spice
 Vpd pd_source 0 0
 Rpd pd_source pd 50
+* hold x at the middle of its ramp
+* With the reset latch the running channel has no stable operating point, and Newton finds none
+* at some corners, so x is held as in the noise testbench. The shield cascode keeps the held x
+* off the force line.
+Vhold_x xchan.xcore.x 0 {vdd - 0.45}
+
 Vdig_level dig_level 0 {vdig}
 Vnominal nominal 0 {iin}
 
@@ -31,7 +37,7 @@ meas dc gate when i(vreplica)=$target
 set gate = "$&gate"
 echo "device gate $gate V"
 
-* operating point of the running channel on device 3
+* operating point of the channel on device 3
 alter vpd dc = 0
 alter vsvt dc = $gate
 op

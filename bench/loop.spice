@@ -27,6 +27,12 @@ Vceiling_sense ceiling_sense 0 0.45
 Iceiling ceiling_force 0 {iin}
 Cceiling ceiling_force 0 0.15p
 
+* hold x at the middle of its ramp
+* With the reset latch the running channel has no stable operating point, and Newton finds none
+* at some corners, so x is held as in the noise testbench. The shield cascode keeps the held x
+* off the force line.
+Vhold_x xchan.x 0 {vdd - 0.45}
+
 .control
 let worst_margin = 360
 set worst_margin = "$&worst_margin"
