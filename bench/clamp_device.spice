@@ -12,11 +12,11 @@ Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 .include bench/leccount_select.spice
 Vpd pd_source 0 0
 Rpd pd_source pd 50
-* hold x at the middle of its ramp
+* hold x at vdda
 * With the reset latch the running channel has no stable operating point, and Newton finds none
-* at some corners, so x is held as in the noise testbench. The shield cascode keeps the held x
-* off the force line.
-Vhold_x xchan.xcore.x 0 {vdd - 0.45}
+* at some corners, so x is held as in the noise testbench. At vdda, above the restore threshold,
+* the latch has a single state. The shield cascode keeps the held x off the force line.
+Vhold_x xchan.xcore.x 0 {vdd}
 
 Vdig_level dig_level 0 {vdig}
 Vnominal nominal 0 {iin}

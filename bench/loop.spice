@@ -27,11 +27,11 @@ Vceiling_sense ceiling_sense 0 0.45
 Iceiling ceiling_force 0 {iin}
 Cceiling ceiling_force 0 0.15p
 
-* hold x at the middle of its ramp
+* hold x at vdda
 * With the reset latch the running channel has no stable operating point, and Newton finds none
-* at some corners, so x is held as in the noise testbench. The shield cascode keeps the held x
-* off the force line.
-Vhold_x xchan.x 0 {vdd - 0.45}
+* at some corners, so x is held as in the noise testbench. At vdda, above the restore threshold,
+* the latch has a single state. The shield cascode keeps the held x off the force line.
+Vhold_x xchan.x 0 {vdd}
 
 .control
 let worst_margin = 360
