@@ -24,7 +24,7 @@ resets in a frame of programmable length. The reset period is
    T = \frac{Q}{I} + t_d
 
 with Q the charge per count (about 105 fC at typical) and td the dead time of the reset (about
-4.3 ns at typical). You calibrate Q and td with two reference currents and then convert each count
+7.2 ns at typical with the reset latch, from a scratch transfer run). You calibrate Q and td with two reference currents and then convert each count
 to a current. The analog macro is built on SKY130 and works from -40 to 125 C on a 1.62 to 1.98 V
 supply.
 
@@ -356,6 +356,11 @@ clamp and the integrator are simulated as extracted from their layouts (capacita
 bank as its schematic, with the estimated loads of the top-level wires. signoff marks these figures
 "on the schematic" because the bank is not drawn. Model figures come from the real-number model with
 parameters fitted from block runs at the same corner.
+
+The table below still holds the figures of the clean-clone run made before the reset became a
+latch and the reference-path switches and level shifters were added. ``make datasheet`` renews it
+from the next whole run. Until then, the design notes give the figures of the reset latch (Q of
+86.4 to 124.2 fC and td of 6.4 to 13.0 ns over the corners) from scratch runs.
 
 .. characteristics: begin
 
