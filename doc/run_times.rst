@@ -1,51 +1,6 @@
 Run times
 =========
 
-With the reset latch
---------------------
-
-The table further below is from the clean-clone run of 89759ca, before the reset became a latch.
-The changes since then make the channel configuration far slower, and its whole run no longer fits
-2 CPU hours, which ``signoff/pending`` lists as ``ci_budget``. A clean-clone ``.ci/run`` of
-9e014c7 was begun at 22:07 UTC on eight cores. After 30 minutes signoff still had about 24 runs
-on the eight cores and had not finished the channel configuration, so about 4 CPU hours were
-already spent. That run was not finished inside the working session, and its times are not
-tabulated here. Scratch runs, each on a loaded machine, gave these single-run times:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - Time of one run
-     - Run
-   * - transfer at tt
-     - 83 s with the timer reset at reltol 1e-4, 99 s at reltol 1e-5, 188 s with steps of an
-       eightieth of a period at -40 C
-     - scratch runs of the period testbenches
-   * - transfer in the whole run
-     - 6 to 8 minutes of CPU a run
-     - the clean-clone run above, read from ``ps`` while it ran
-   * - the model's block runs
-     - 229 s, against 95 s before
-     - scratch run of ``model`` at tt
-   * - channel_cal at tt
-     - 1805 to 2130 s, against 1282 s on the same loaded machine before
-     - scratch runs of ``channel_cal``
-   * - wakeup at tt and 2 uA, 55 and 35 us
-     - about 6 minutes for 60 us of the reference path alone, 1000 time points a microsecond once
-       the current flows
-     - scratch run of the wakeup deck
-   * - clamp, one drain-error sample
-     - about 1 s with x held at vdda, up to 4 minutes while the operating point was left to the
-       latch
-     - scratch runs and the stopped clean-clone run of 2258ac8
-   * - integ_modes, thresholds, kick
-     - under a minute each
-     - scratch runs
-
-``make`` was not timed on a clean clone after these changes. Its transfer run at tt takes about
-the transfer time above, so it is expected near 2 to 3 minutes on an idle machine.
-
 The table below gives the wall time of every ngspice run and of every command testbench (model, ctrl, flow) of the ``signoff run`` of ``.ci/run`` on a
 clean clone on 2026-12-22 (commit 89759ca, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
 thread, so its wall time is close to its CPU time, although eight ran at once on the eight cores.
