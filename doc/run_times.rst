@@ -1,6 +1,19 @@
 Run times
 =========
 
+With the reset latch
+--------------------
+
+The table further below is from the clean-clone run of 89759ca, before the reset became a latch.
+No whole run of the reset latch has been timed yet. The period testbenches now run at reltol 1e-5
+with steps of at most an eightieth of a period, which scratch runs on a loaded machine put at about
+1.2 to 2.3 times their earlier cost: transfer at tt took 99 s at reltol 1e-5 and 188 s with the
+tighter step at -40 C (83 s before), the model's block runs 229 s (95 s before), and channel_cal
+1805 to 2130 s (1282 s before on the same machine). A drain-error sample of ``clamp`` takes about
+1 s with x held at vdda. The wakeup runs were shortened to 55 and 35 us because a 60 us run at
+2 uA took about 6 minutes. Whether the whole run stays within 2 CPU hours is not shown, and
+``make`` was not timed on a clean clone after these changes.
+
 The table below gives the wall time of every ngspice run and of every command testbench (model, ctrl, flow) of the ``signoff run`` of ``.ci/run`` on a
 clean clone on 2026-12-22 (commit 89759ca, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
 thread, so its wall time is close to its CPU time, although eight ran at once on the eight cores.
