@@ -426,10 +426,11 @@ Operating points of the running channel with the latch
    The clamp, loop and noise testbenches read operating points of the channel with current
    flowing, where x used to sit at the detector's equilibrium. With the reset latch that point is
    on the latch's metastable branch, and at ss_cold and ff_hot Newton often finds none, so ngspice
-   ran its transient operating point for 10 us of the oscillating channel: a drain-error sample
-   took up to 4 minutes (CI run of 2258ac8, stopped). The clamp and loop testbenches now hold x at
-   vdda with a bench source, as the noise testbench already held it, where the latch has a single
-   state. Held at vdda or at mid-ramp, the drain error at 1 uA reads the same within 0.001 mV at
+   runs its transient operating point for 10 us of the oscillating channel. With x held at
+   mid-ramp, between the two thresholds where the latch has two states, a drain-error sample at
+   ff_hot still took up to 4 CPU minutes (stopped clean-clone run of 562b467). The clamp and loop
+   testbenches now hold x at vdda with a bench source, as the noise testbench already held it,
+   where the latch has a single state. Held at vdda or at mid-ramp, the drain error at 1 uA reads the same within 0.001 mV at
    tt, ss_cold and ff_hot (-0.0995, -0.4176 and 0.2020 mV, scratch runs of ``clamp``), and the
    phase margin at ff_hot and 100 nA reads 49.0 deg both ways. The agreement with the mean over
    whole periods (``clamp_periods``) was not run again with the latch.
