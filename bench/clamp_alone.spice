@@ -1,7 +1,6 @@
 leccount clamp alone: sensed drain against vd
 .param iin=1u
 .include spice/leccount_bank.spice
-.include spice/leccount_integ.spice
 Vdda vdda 0 {vdd}
 Xclamp vdda 0 vd sense force x sel_ref pd leccount_clamp
 
@@ -28,9 +27,11 @@ Bsink drain 0 I = {iin} * min(1, max(v(drain), 0) / 0.1)
 Rshunt drain 0 1G
 Cshunt drain 0 2p
 
-* x loaded by the integrator, as in the channel
-Xinteg vdda 0 x pd pulse leccount_integ
-Cwx x 0 8f $ channel wire estimate, cascode drain to the capacitor
+* x held at vdda
+* The integrator's reset latch leaves the running channel with no stable operating point, so x
+* is held at vdda, above the restore threshold, as in the channel's clamp testbench. The drain
+* error over whole ramps, x swinging, is read by the clamp_periods testbench.
+Vhold_x x 0 {vdd}
 
 .control
 save v(drain) v(vd) v(x) v(force)
