@@ -1,20 +1,13 @@
 # leccount controller flow
 
+source [file join [file dirname [file normalize [info script]]] .. scripts leccount_files.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts leccount_leakage.tcl]
 
 namespace eval ::leccount::flow {
+    namespace import ::leccount::files::read_text
+
     variable stages {synth floorplan place cts route finish}
     variable corners {slow fast}
-}
-
-proc ::leccount::flow::read_text {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Accept a plain decimal number of sensible size

@@ -2,7 +2,11 @@
 
 package require csv
 
+source [file join [file dirname [file normalize [info script]]] leccount_files.tcl]
+
 namespace eval ::leccount::datasheet {
+    namespace import ::leccount::files::read_text
+
     variable corners {tt ss_cold ff_hot}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
@@ -58,16 +62,6 @@ namespace eval ::leccount::datasheet {
         {"Residual of the integrator alone" leccount_integ row spec integ_residual {} 1 %
             "integ_alone, every corner, extracted"}
     }
-}
-
-proc ::leccount::datasheet::read_text {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Read a run's values and the line that names the run

@@ -1,29 +1,16 @@
 # leccount two-point fit
 
+source [file join [file dirname [file normalize [info script]]] leccount_files.tcl]
+
 namespace eval ::leccount::fit {
     namespace export read_record solve convert residual
+    namespace import ::leccount::files::foreach_record_line
 }
 
 # Read a period record: one "role current_a period_s" line per point, role ref or point.
 proc ::leccount::fit::read_record {path} {
-    if {![file readable $path]} {
-        error "period record $path: file missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set points {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 3} {
-            error "period record $path line $number: expected 'role current_a period_s', got '$line'"
-        }
+    foreach_record_line {number line} $path "period record" 3 "'role current_a period_s'" {
         lassign $line role current period
         if {$role ni {ref point}} {
             error "period record $path line $number: role '$role' is neither ref nor point"

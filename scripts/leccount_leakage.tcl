@@ -1,6 +1,10 @@
 # leccount controller leakage
 
+source [file join [file dirname [file normalize [info script]]] leccount_files.tcl]
+
 namespace eval ::leccount::leakage {
+    namespace import ::leccount::files::read_text
+
     variable process ff
     variable temperature 125
     variable supply 1.98
@@ -9,16 +13,6 @@ namespace eval ::leccount::leakage {
     variable edge_ns 0.1
     variable power_ports {VGND VNB VPB VPWR}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
-
-proc ::leccount::leakage::read_text {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Count the instances of each cell from the lines the cell dump prints

@@ -1,10 +1,13 @@
 # leccount channel model bench
 
 set root [file normalize [file dirname [file dirname [info script]]]]
+source [file join $root scripts leccount_files.tcl]
 source [file join $root scripts leccount_fit.tcl]
 source [file join $root scripts leccount_periods.tcl]
 
-namespace eval ::leccount::model {}
+namespace eval ::leccount::model {
+    namespace import ::leccount::files::read_text ::leccount::files::foreach_record_line
+}
 
 # Levels between which the ramp of x is timed, below vdda
 set ::leccount::model::ramp_span 0.3
@@ -19,19 +22,12 @@ proc ::leccount::model::environment {name} {
     return $::env($name)
 }
 
-proc ::leccount::model::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Solver settings of the period testbenches that a run's parameters may tighten
 set ::leccount::model::solver_settings {solver_reltol step_scale}
 
 # Write a deck with the corner's models and cells ahead of a bench's body
 proc ::leccount::model::compose {bench deck replacements} {
-    set lines [split [read_file [file join $::root $bench]] \n]
+    set lines [split [read_text [file join $::root $bench]] \n]
 
     set out [list [lindex $lines 0]]
     lappend out ".include [environment SIGNOFF_HEADER]"
@@ -78,7 +74,7 @@ proc ::leccount::model::simulate {name bench {replacements {}}} {
     }
     puts "model: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 
-    set text [read_file $log]
+    set text [read_text $log]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|timestep too small|singular matrix|measure.*fail|fail.*measure|out of interval} $line]} {
@@ -104,22 +100,8 @@ proc ::leccount::model::figure {figures key where} {
 
 # Read the ramp record of the transfer testbench
 proc ::leccount::model::read_ramps {path} {
-    if {![file readable $path]} {
-        error "ramp record $path: file missing or unreadable"
-    }
-    set text [read_file $path]
-
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 5} {
-            error "ramp record $path line $number: expected five numbers, got '$line'"
-        }
+    foreach_record_line {number line} $path "ramp record" 5 "five numbers" {
         foreach value $line {
             if {![string is double -strict $value] || $value != $value} {
                 error "ramp record $path line $number: '$value' is not a number"
@@ -246,7 +228,7 @@ proc ::leccount::model::run_frames {parameters periods currents} {
                     +compare=$compare >& $log} message]} {
         error "the model run failed, see $log: $message"
     }
-    set text [read_file $log]
+    set text [read_text $log]
     if {[regexp -nocase {fatal|error} $text]} {
         error "the model run reported a failure, see $log"
     }
@@ -327,7 +309,7 @@ proc ::leccount::model::main {} {
     lassign [::leccount::fit::residual $record $charge $dead] worst at
 
     # Count a device that gave no reset in its frame as read wholly wrong
-    foreach {- current} [regexp -all -inline -line {^zero_count (\S+)$} [read_file [file join $dir frames.log]]] {
+    foreach {- current} [regexp -all -inline -line {^zero_count (\S+)$} [read_text [file join $dir frames.log]]] {
         puts "# reading at [format %.4g $current] A: no count"
         set worst 100.0
         set at $current

@@ -1,32 +1,19 @@
 # leccount period spread and release level
 
+source [file join [file dirname [file normalize [info script]]] leccount_files.tcl]
+
 namespace eval ::leccount::periods {
     namespace export read_resets trend_spread runs report compare
+    namespace import ::leccount::files::foreach_record_line
 }
 
 # Read a reset record: one "current_a period_s release_v swing_v" line per period.
 # Consecutive lines with the same current form one run of periods.
 proc ::leccount::periods::read_resets {path} {
-    if {![file readable $path]} {
-        error "reset record $path: file missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set runs {}
     set periods {}
     set current ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 4} {
-            error "reset record $path line $number: expected 'current_a period_s release_v swing_v', got '$line'"
-        }
+    foreach_record_line {number line} $path "reset record" 4 "'current_a period_s release_v swing_v'" {
         foreach name {current period release swing} value $line {
             if {![string is double -strict $value] || $value != $value} {
                 error "reset record $path line $number: $name '$value' is not a number"

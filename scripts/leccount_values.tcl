@@ -3,19 +3,13 @@
 package require json
 package require csv
 
+source [file join [file dirname [file normalize [info script]]] leccount_files.tcl]
+
 namespace eval ::leccount::values {
+    namespace import ::leccount::files::read_text
+
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable logs {run.log post.log command.log}
-}
-
-proc ::leccount::values::read_text {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Take the verdict and each check's items from a build folder's report.json
