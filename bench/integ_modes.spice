@@ -75,10 +75,13 @@ foreach case 1 2 3
   * count the resets after the event that bring x back within 20 mV of vdda
   * x is taken while the stack is on, so the charge kicked onto x at release does not count.
   let restoring = v(x) * (v(xinteg.g) lt v(mid))
-  let high = (v(pulse) gt v(mid)) * (time gt $start) * (time lt ($stop - 20e-9))
+  * A rise counts where the pulse itself crosses mid after the event, as 'meas ... rise=N td=start'
+  * counts it; a pulse already high at the start is not a rise.
+  let high = v(pulse) gt v(mid)
   let last = length(high) - 1
   let before = last - 1
-  let rises = high[1,$&last] gt high[0,$&before]
+  let after = (time gt $start) * (time lt ($stop - 20e-9))
+  let rises = (high[1,$&last] gt high[0,$&before]) * after[1,$&last]
   let pulses = floor(mean(rises) * length(rises) + 0.5)
   let restores = 0
   let number = 1

@@ -307,9 +307,10 @@ Open at the extreme corners
 Crossings
 ---------
 
-``make crossings`` runs clamp, loop, transfer and powerdown once at each crossing of the ranges,
-with both blocks drawn. The table gives the run on the final design (schematic bank, extracted clamp
-and integrator, without mismatch).
+``make crossings`` runs clamp, loop, transfer, powerdown, thresholds and integ_modes once at each
+crossing of the ranges, with both blocks drawn. The table gives the run of 2026-12-23 on the reset
+latch at commit 77d30c3 (schematic bank, extracted clamp and integrator, without mismatch). The
+spreads are the largest over 50 nA to 2 uA.
 
 .. list-table::
    :header-rows: 1
@@ -320,42 +321,58 @@ and integrator, without mismatch).
      - residual_pct
      - Q, td
      - ipd_ua
+     - detector, restore
+     - period, release spread
    * - ss, -40 C, 1.62 V, nominal passives
      - -0.38 / -0.50
-     - 56.1
-     - 0.32
-     - 84.3 fC, 9.0 ns
+     - 54.9
+     - 0.21
+     - 82.6 fC, 12.9 ns
      - 0.0002
+     - 911, 1119 mV
+     - 0.0038, 0.0019%
    * - ff, 125 C, 1.62 V
-     - 0.09 / -0.17
-     - 52.4
-     - 0.94
-     - 95.8 fC, 4.9 ns
-     - 0.097
+     - 0.05 / -0.21
+     - 52.2
+     - 0.82
+     - 97.0 fC, 8.7 ns
+     - 0.100
+     - 829, 1451 mV
+     - 0.0019, 0.0012%
    * - ss, 125 C, 1.62 V
-     - -0.48 / -0.87
-     - 51.4
-     - 0.77
-     - 92.6 fC, 6.7 ns
-     - 0.007
+     - -0.51 / -0.90
+     - 50.8
+     - 0.75
+     - 92.3 fC, 11.7 ns
+     - 0.008
+     - 860, 1320 mV
+     - 0.0035, 0.0008%
    * - ss, -40 C, 1.62 V, res and cap low
      - -0.45 / -0.61
-     - 53.6
-     - 0.42
-     - 79.5 fC, 8.9 ns
+     - 52.2
+     - 0.21
+     - 79.1 fC, 12.8 ns
      - 0.0002
+     - 911, 1119 mV
+     - 0.0035, 0.0036%
    * - ff, 125 C, 1.98 V, res and cap high
-     - 0.43 / 0.31
+     - 0.39 / 0.26
      - 54.6
-     - 0.83
-     - 134.0 fC, 4.0 ns
-     - 0.164
+     - 0.75
+     - 135.0 fC, 6.6 ns
+     - 0.167
+     - 930, 1746 mV
+     - 0.0015, 0.0012%
 
-Every row holds at every crossing. Q leaves its 80 to 125 fC budget at the two passive crossings,
-and td its 3 to 8 ns at the cold ones, which ``signoff/pending`` lists. An earlier version of the
-clamp, with the fold sinks at twice the pair current, read -14 and -16 mV at ss, 125 C, 1.62 V and a
-residual of 3.87% at ff, 125 C, 1.98 V with res and cap high (Slow wake-up of the drawn clamp). No
-case needed its own row in the sign-off configuration.
+Every row holds at every crossing, and integ_modes counts no stuck case at 100 nA or 2 uA at any
+of them. The restore window is at least 169 mV (ff, 125 C, 1.62 V, against vdda). Q leaves its 80
+to 125 fC budget at the two passive crossings, td its 3 to 8 ns at the slow ones, and the detector
+its 0.85 to 0.95 V window at ff, 125 C, 1.62 V, which ``signoff/pending`` lists. The residual at
+50 nA reads 2.32%, 2.04% and 2.19% at the three hot crossings and 0.21% at the cold ones. Its cause
+at 125 C was not isolated in this run. The stretch row for 50 nA is judged at -40 C and 85 C only. An
+earlier version of the clamp, with the fold sinks at twice the pair current, read -14 and -16 mV at
+ss, 125 C, 1.62 V and a residual of 3.87% at ff, 125 C, 1.98 V with res and cap high (Slow
+wake-up of the drawn clamp). No case needed its own row in the sign-off configuration.
 
 Layout
 ------
