@@ -40,9 +40,10 @@ Vmid mid 0 {vdd / 2}
 Vstack_off stack_off 0 {0.9 * vdd}
 
 .control
-save v(pulse) v(mid) v(stack_off) v(vdda) v(x) v(xinteg.g) i(vmeter)
+save v(pulse) v(mid) v(stack_off) v(vdda) v(x) v(xinteg.g) v(xinteg.q) i(vmeter)
 echo "# role current_a period_s" > periods.txt
 echo "# current_a period_s release_v swing_v" > resets.txt
+set least_ratio = 1e9
 let tolerance = solver_reltol
 set tolerance = "$&tolerance"
 
@@ -99,6 +100,29 @@ foreach current 1e-7 2e-7 5e-7 1e-6 2e-6
     echo "$&i_mean $&cycle $&release $&swing" >> resets.txt
     let index = next
   end
+  * time the release from the clear, against the stack's time constant with x
+  * The constant is read as the time x takes to close the last 60 mV to vdda by a factor e,
+  * where the stack is a resistor.
+  meas tran t_clear when v(xinteg.q)=v(mid) fall=1 td=$&t_first
+  meas tran t_release when v(xinteg.g)=v(mid) rise=1 td=$&t_clear
+  meas tran x_clear find v(x) at=$&t_clear
+  let level_far = v(vdda)[0] - 0.06
+  let level_near = v(vdda)[0] - 0.06 / exp(1)
+  set level_far = "$&level_far"
+  set level_near = "$&level_near"
+  meas tran t_far when v(x)=$level_far rise=1 td=$&t_first
+  meas tran t_near when v(x)=$level_near rise=1 td=$&t_far
+  let stack_tau = t_near - t_far
+  let release_delay_time = t_release - t_clear
+  let ratio = release_delay_time / stack_tau
+  let delay_ns = release_delay_time * 1e9
+  let tau_ns = stack_tau * 1e9
+  let clear_mv = (v(vdda)[0] - x_clear) * 1000
+  echo "release at $current A: delay $&delay_ns ns after the clear with x $&clear_mv mV below vdda, stack time constant $&tau_ns ns, ratio $&ratio"
+  if ratio lt $least_ratio
+    set least_ratio = "$&ratio"
+  end
+
   let nominal = $current
   if (nominal eq 2e-7) or (nominal eq 2e-6)
     echo "ref $&i_mean $&mean_period" >> periods.txt
@@ -106,7 +130,8 @@ foreach current 1e-7 2e-7 5e-7 1e-6 2e-6
     echo "point $&i_mean $&mean_period" >> periods.txt
   end
   echo "point at $current A: current $&i_mean A, period $&mean_period s, lowest x $&x_bottom V"
-  unlet t_first t_last i_mean x_bottom
+  unlet t_first t_last i_mean x_bottom t_clear t_release x_clear t_far t_near
 end
+echo "release_ratio = $least_ratio"
 .endc
 .end
