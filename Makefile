@@ -114,10 +114,13 @@ CONVERGENCE_LIMIT_PCT := 0.01
 convergence: $(foreach bench,$(CONVERGENCE_BENCHES),$(foreach variant,base reltol step,build/convergence/$(bench)_$(variant).log))
 	@status=0; for bench in $(CONVERGENCE_BENCHES); do \
 		for variant in reltol step; do \
-			result=$$(tclsh scripts/leccount_periods.tcl compare \
-				$$(find build/convergence/$${bench}_base -name resets.txt) \
-				$$(find build/convergence/$${bench}_$$variant -name resets.txt) $(CONVERGENCE_LIMIT_PCT)) || status=1; \
-			echo "$$bench, $$variant:" $$result; \
+			case $$variant in reltol) tag=solver_reltol_1e-06;; step) tag=step_scale_0.5;; esac; \
+			for base in $$(find build/convergence/$${bench}_base -name resets.txt | sort); do \
+				run=$$(basename $$(dirname $$base)); \
+				other=build/convergence/$${bench}_$$variant/spec/$$bench/tt_$$tag$${run#tt_step_scale_1.0}/resets.txt; \
+				result=$$(tclsh scripts/leccount_periods.tcl compare $$base $$other $(CONVERGENCE_LIMIT_PCT)) || status=1; \
+				echo "$$bench, $$variant, $$run:" $$result; \
+			done; \
 		done; \
 	done; exit $$status
 

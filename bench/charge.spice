@@ -1,5 +1,5 @@
 leccount charge: charge per count before calibration
-.param iin=1u vg_svt=0 vg_lvt=0
+.param iin=1u
 * solver settings, applied after each reset
 * At reltol 1e-4 a step landed inside the 50 to 100 ps reset and left the stack half on,
 * which made single periods up to 11% short. At 1e-5 with steps of a fortieth of a period
@@ -10,22 +10,28 @@ leccount charge: charge per count before calibration
 * cancelling device have settled at every corner, and before the ramp at 2 uA moves x by 40 mV.
 .param release_delay=2n
 .csparam solver_reltol={solver_reltol} step_scale={step_scale} release_delay={release_delay}
-.include spice/leccount_channel.spice
-.include bench/leccount_fixture.spice
-.include bench/leccount_gate.spice
-.include bench/leccount_sink.spice
 Vdda vdda 0 {vdd}
-Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
+Xinteg vdda 0 x pd pulse leccount_integ
 
-* reference path selected
-.param sel_ref_level={vdig} sel3_level=0
-.include bench/leccount_select.spice
+* hold power-down low
 Vpd pd_source 0 0
 Rpd pd_source pd 50
 
+* cascode sink on x
+* The charge per count and its spread come from the integrator, so the clamp is stood for by
+* its cascode: the drain capacitance and strap on x, and the current behind the stack's output
+* resistance returning to the 0.5 V force line, as in the integrator's own testbench. Run
+* through the whole channel, 30 samples took 7,726 s at the solver settings above.
+.param early=100
+Cx x 0 13f $ cascode drain (about 5 fF) and the 8 fF strap
+Vmeter x sink 0
+Vforce force 0 0.5
+Bsink sink force I = {iin} * min(1, max(v(sink) - 0.5, 0) / 0.1)
+Rout sink force {early / iin}
+Cpulse pulse 0 5f
+
 * start x in the middle of its ramp
-* Without this the operating point leaves x at the detector threshold with the stack half on.
-.ic v(xchan.xcore.x)={vdd - 0.45}
+.ic v(x)={vdd - 0.45}
 
 * integration capacitor at this corner, in fF
 * The size must match XC1 in the integrator. The kit's model has no perimeter term.
@@ -38,7 +44,7 @@ Vstack_off stack_off 0 {0.9 * vdd}
 Vupper upper 0 {vdd - 0.1}
 
 .control
-save v(pulse) v(mid) v(stack_off) v(upper) v(mim) v(vdda) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) i(viref)
+save v(pulse) v(mid) v(stack_off) v(upper) v(mim) v(vdda) v(x) v(xinteg.g) i(vmeter)
 echo "# role current_a period_s" > periods.txt
 echo "# current_a period_s release_v swing_v" > resets.txt
 set share = 0
@@ -57,9 +63,8 @@ foreach current 2e-7 2e-6
   option reltol=$tolerance
   let period = 125e-15 / $current + 8e-9
 
-  * settle for 1 us and 0.5 pC
-  * The reference path settles more slowly at low current, where the long wait costs few resets.
-  let settle = 1e-6 + 0.5e-12 / $current
+  * settle for two periods
+  let settle = 2 * period
   set settle = "$&settle"
   let stop = $settle + ($periods + 2.5) * period
   let step = period / 80 * step_scale
@@ -69,15 +74,15 @@ foreach current 2e-7 2e-6
   tran $step $stop 0 $step
   meas tran t_first when v(pulse)=v(mid) rise=1 td=$settle
   meas tran t_last when v(pulse)=v(mid) rise=$last_rise td=$settle
-  meas tran i_mean avg i(viref) from=$&t_first to=$&t_last
+  meas tran i_mean avg i(vmeter) from=$&t_first to=$&t_last
   let mean_period = (t_last - t_first) / $periods
   echo "ref $&i_mean $&mean_period" >> periods.txt
 
   * each period, and x at the release that opens it
   * Times come from the waveform in double precision where it matters, because meas
   * rounds its results to seven digits (10 ps at 40 us) and $& prints six.
-  let x_node = v(xchan.xcore.x)
-  let gate_node = v(xchan.xcore.xinteg.g)
+  let x_node = v(x)
+  let gate_node = v(xinteg.g)
   let open_level = v(stack_off)[0]
   let half = v(mid)[0]
   set half = "$&half"
@@ -88,9 +93,9 @@ foreach current 2e-7 2e-6
     set next = "$&next"
     meas tran cycle trig v(pulse) val=$half td=$settle rise=$edge targ v(pulse) val=$half td=$settle rise=$next
     meas tran t_start when v(pulse)=v(mid) rise=$edge td=$settle
-    meas tran t_open when v(xchan.xcore.xinteg.g)=v(stack_off) rise=1 td=$&t_start
+    meas tran t_open when v(xinteg.g)=v(stack_off) rise=1 td=$&t_start
     let t_stop = t_start + cycle + 1n
-    meas tran x_low min v(xchan.xcore.x) from=$&t_start to=$&t_stop
+    meas tran x_low min v(x) from=$&t_start to=$&t_stop
 
     * refine the stack gate's crossing, then read x the release delay after it
     let first = floor(mean(time lt t_open - 50p) * length(time) + 0.5)
@@ -107,10 +112,10 @@ foreach current 2e-7 2e-6
   * share of the capacitance on x taken by the capacitor, from a slow ramp
   * x is timed from 0.1 V below vdda to 50 mV above its lowest value.
   if $current eq 2e-7
-    meas tran x_bottom min v(xchan.xcore.x) from=$&t_first to=$&t_last
+    meas tran x_bottom min v(x) from=$&t_first to=$&t_last
     let lower_level = x_bottom + 0.05
-    meas tran t_upper when v(xchan.xcore.x)=v(upper) fall=1 td=$&t_first
-    meas tran t_lower when v(xchan.xcore.x)=$&lower_level fall=1 td=$&t_upper
+    meas tran t_upper when v(x)=v(upper) fall=1 td=$&t_first
+    meas tran t_lower when v(x)=$&lower_level fall=1 td=$&t_upper
     meas tran upper_level find v(upper) at=$&t_upper
     meas tran c_mim_ff find v(mim) at=$&t_upper
     let c_x_ff = i_mean * (t_lower - t_upper) / (upper_level - lower_level) * 1e15

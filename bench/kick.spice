@@ -18,6 +18,12 @@ Rpd pd_source pd 50
 * Gear integration adds no ringing of its own, so the run without a kick can stay at the
 * equilibrium, and an escape after a kick comes from the circuit.
 Ikick xchan.xcore.x 0 pulse(0 {kick_charge / 1n} 5n 100p 100p 0.9n 1)
+
+* hold on the latch output while the operating point is solved
+Vq_target q_target 0 dc 0
+Vq_enable hold_enable 0 dc 0
+Vq_fade hold_fade 0 pwl(0 1 1p 0)
+Bq_hold xchan.xcore.xinteg.q 0 I = (v(xchan.xcore.xinteg.q) - v(q_target)) * 1e-3 * v(hold_enable) * v(hold_fade)
 .options method=gear
 
 * Resolve the reset event, so that a restore is never cut short by a long step.
@@ -31,7 +37,7 @@ Vlower lower 0 {vdd - 0.55}
 Vnominal nominal 0 {iin}
 
 .control
-save v(vdda) v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(xchan.xcore.xinteg.q)
+save v(vdda) v(q_target) v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.x) v(xchan.xcore.xinteg.g) v(xchan.xcore.xinteg.q)
 
 * find the equilibrium
 * It lies on the latch's metastable branch, with the latch and the stack half on. Where
@@ -39,22 +45,57 @@ save v(vdda) v(pulse) v(mid) v(upper) v(lower) v(full) v(nominal) v(xchan.xcore.
 * cut to 1 us.
 optran 1 1 1 10n 1u 0
 op
+let supply = v(vdda)
+set supply = "$&supply"
+let latch_op = v(xchan.xcore.xinteg.q)
+let off_branch = (latch_op lt 0.1 * $supply) or (latch_op gt 0.9 * $supply)
+
+* hold the latch where Newton misses the branch
+* The latch output q is held through 1 mS at a target level while the operating point is
+* solved, and let go 1 ps into each run. The current that the latch drives into the hold
+* turns from positive to negative across the swing, and its zero, found by bisection of the
+* target, is the free circuit's equilibrium. A hold current under 100 nA, against about 200 uA
+* that the latch drives at either rail, counts as on the branch.
+if off_branch
+  echo "Newton missed the latch's metastable branch, so q is held and its target bisected"
+  alter vq_enable dc = 1
+  set q_low = 0
+  set q_high = $supply
+  set step_number = 0
+  let width = $q_high - $q_low
+  * Variables carry six digits, so the bisection stops at 10 uV or after 20 steps.
+  while (width gt 1e-5) and ($step_number lt 20)
+    let q_try = ($q_low + $q_high) / 2
+    set q_try = "$&q_try"
+    alter vq_target dc = $q_try
+    op
+    let hold_current = (v(xchan.xcore.xinteg.q) - v(q_target)) * 1e-3
+    if hold_current gt 0
+      set q_low = $q_try
+    else
+      set q_high = $q_try
+    end
+    let step_number = $step_number + 1
+    set step_number = "$&step_number"
+    let width = $q_high - $q_low
+  end
+  let hold_na = hold_current * 1e9
+  echo "hold current $&hold_na nA after $step_number bisection steps"
+  let latch_op = v(xchan.xcore.xinteg.q)
+  let off_branch = (latch_op lt 0.1 * $supply) or (latch_op gt 0.9 * $supply) or (abs(hold_na) gt 100)
+end
 let x_op = v(xchan.xcore.x)
 let gate_op = v(xchan.xcore.xinteg.g)
-let latch_op = v(xchan.xcore.xinteg.q)
 echo "operating point: x $&x_op V, stack gate $&gate_op V, latch $&latch_op V"
 
-* stop where the operating point is not on the branch
-* Where Newton finds no operating point, ngspice hands on the state of a short transient,
-* which is the running channel with the latch at a rail. No kick figure is printed then.
-let supply = v(vdda)
-if (latch_op lt 0.1 * supply) or (latch_op gt 0.9 * supply)
+* stop where no operating point on the branch was found
+if off_branch
   echo "the operating point is not on the latch's metastable branch, so no kick is run"
   quit
 end
 
-* 0.1 fC is 1 mV on about 100 fF
-set kick_c = 1e-16
+* 0.08 fC is 0.84 mV on the 96 fF read from the ramp at ff_hot and 100 nA (scratch run)
+set kick_c = 8e-17
 
 * run for about six periods
 let current = v(nominal)
@@ -66,10 +107,10 @@ let step = period / 400
 set stop = "$&stop"
 set step = "$&step"
 
-* count full restores after a kick either way, then with none
+* count full restores after a kick either way
 set least = 1000
 set largest = 0
-foreach sign 1 -1 0
+foreach sign 1 -1
   let charge = $sign * $kick_c
   set charge = "$&charge"
   alterparam kick_charge = $charge
@@ -108,23 +149,24 @@ foreach sign 1 -1 0
     echo "capacitance on x from the ramp: $&c_x_ff fF"
   end
 
-  if $sign eq 0
-    echo "no kick: $&pulses full restores in six periods"
-    set rest_pulses = "$&pulses"
-  else
-    meas tran t_pulse when v(pulse)=v(mid) rise=1
-    let first_ns = t_pulse * 1e9
-    let kick_mv = $kick_c / $c_x * 1000
-    echo "kick of $&kick_mv mV, sign $sign: first pulse at $&first_ns ns, $&pulses full restores in six periods"
-    let least = $least
-    if pulses lt least
-      set least = "$&pulses"
-    end
-    set largest = "$&kick_mv"
+  meas tran t_pulse when v(pulse)=v(mid) rise=1
+  let first_ns = t_pulse * 1e9
+  let kick_mv = $kick_c / $c_x * 1000
+  echo "kick of $&kick_mv mV, sign $sign: first pulse at $&first_ns ns, $&pulses full restores in six periods"
+  let least = $least
+  if pulses lt least
+    set least = "$&pulses"
   end
+  set largest = "$&kick_mv"
 end
 
-echo "rest_pulses = $rest_pulses"
+* print no figure for a kick over 1 mV
+let kick_size = $largest
+if kick_size gt 1
+  echo "the kick of $largest mV is over 1 mV, so no figure is printed"
+  quit
+end
+
 echo "kick_pulses = $least"
 echo "kick_mv = $largest"
 .endc
