@@ -225,6 +225,14 @@ Equilibrium out of Newton's reach at ff_hot
    0.08 fC, because the ramp reads 96 fF on x at ff_hot and 100 nA, where 0.1 fC made 1.04 mV, and
    the testbench prints no figure for a kick over 1 mV.
 
+   At ss_cold and 1 uA Newton also misses the branch, and the bisection with the 1 mS hold ends
+   with 106 uA in the hold and q at 0.678 V, pulled 106 mV off its target by the latch, so no kick
+   is run. With a 10 ohm hold the bisection reached the branch (x 1.126 V, at the restore
+   threshold, q 0.784 V, 2.1 nA in the hold), but the run's own operating point then failed all
+   stepping, ngspice's transient operating point set the start, and x did not ramp in the six
+   periods (``kick``, ss_cold, 1 uA, scratch run). Whether that start is a state the circuit can
+   reach was not found out. The 1 mS hold was kept, and the row stays open at ss_cold.
+
 Leakage run of the model
    The model's leakage run took an operating point with x held at mid-ramp, and with the latch
    there it landed at ff_hot with the latch set and the stack on, so x drew 100 uA. A DC sweep of x

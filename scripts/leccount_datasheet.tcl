@@ -22,7 +22,7 @@ namespace eval ::leccount::datasheet {
         {"Charge per count Q" leccount figure transfer q_fc {^(tt|ss_cold|ff_hot)$} "" fC
             "transfer, every corner, extracted"}
         {"Charge per count, sigma/mean" leccount row spec charge_spread {} 2 ""
-            "charge, 30 samples at tt, extracted"}
+            "charge, 30 samples at tt, integrator extracted with the cascode stood in"}
         {"Dead time td" leccount figure transfer td_ns {^(tt|ss_cold|ff_hot)$} "" ns
             "transfer, every corner, extracted"}
         {"Lowest x above the force line" leccount figure transfer x_margin_mv {^(tt|ss_cold|ff_hot)$} "" mV
