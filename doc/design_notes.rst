@@ -503,26 +503,37 @@ Clamp alone with the integrator's latch on x
 
 Convergence of the period testbenches
    ``make convergence`` reruns each period testbench at tt with reltol 1e-6 and with the step bound
-   halved, and prints the largest change of any period. It has not been run whole on the reset
-   latch. The comparisons below were made by hand with ``scripts/leccount_periods.tcl compare`` on
-   the timer reset, and the 0.01% aim is not met against the tighter reltol, which
-   ``signoff/pending`` lists.
+   halved, and prints the largest change of any period. On the reset latch (commit 639f9bc, the
+   charge testbench still through the whole channel) every comparison that finished is within
+   the 0.01% aim. The three runs of ``channel_cal`` had not finished after their 75-minute
+   time-out while the machine ran other work, so ``signoff/pending`` keeps the item open.
 
    .. list-table::
       :header-rows: 1
 
-      * - Run
+      * - Testbench at tt
         - Step bound halved
         - reltol 1e-6
-      * - ``transfer``, tt, -40 C, an eightieth of a period
+      * - ``transfer``, 27 C
+        - 0.0018%
         - 0.0075%
-        - 0.0148%
-      * - ``transfer``, tt, 27 C, a fortieth of a period
-        - not run
-        - 0.0100%
-      * - ``integ_alone``, a fortieth of a period
-        - 0.0047%
-        - 0.0113%
+      * - ``transfer``, -40 C
+        - 0.0036%
+        - 0.0086%
+      * - ``transfer``, 85 C
+        - 0.0034%
+        - 0.0066%
+      * - ``charge``
+        - 0.0015%
+        - 0.0075%
+      * - ``integ_alone``
+        - 0.0023%
+        - 0.0084%
+      * - model's block runs
+        - 0.0018%
+        - 0.0075%
+
+   On the timer reset the same comparisons read up to 0.0148% against reltol 1e-6.
 
 Long wakeup runs at 2 uA
    The reworked wakeup testbench ran 60 us on the reference path and 60 us on the device path with
