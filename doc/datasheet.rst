@@ -703,7 +703,7 @@ Channel model
 
 model/leccount_channel.sv is a real-number SystemVerilog model of the macro for runs too long for
 transistors, such as calibration over many 5 kHz frames or the controller's own testbench. The
-model testbench (``make model``) first runs the transfer, leakage and wakeup testbenches at the
+model testbench (``make model``) first runs the transfer, leakage, wakeup and wakeup_ref testbenches at the
 corner and fits the model's charge per count, dead time against ramp rate, leakage into x, drain
 error and settling times from them. It then runs the model with the controller in Icarus,
 calibrates at 200 nA and 2 uA with 5 kHz frames and reads eight currents from 100 nA to 2 uA. It

@@ -542,6 +542,12 @@ Long wakeup runs at 2 uA
    microsecond, not from the wake-up itself. The runs now last 55 and 35 us, with the change at
    20 us, once the device path has settled.
 
+   Even so, the one deck at tt and 2 uA took 1,687 s, and the six decks 4,812 s, in the
+   clean-clone run of 0ab85e9 on two cores, over the 20 minutes that a run may take. The reference
+   path's 55 us run is now its own testbench, ``wakeup_ref``, which also gives the switch
+   resistances, and ``wakeup`` keeps the device path and the change to the reference. The work is
+   the same, split in two runs.
+
 Drain error from the operating point
    The drain_error row runs 270 times, and the transient over whole periods took about 47 s a run.
    The clamp testbench now reads the drain error from an operating point of the running channel,

@@ -29,8 +29,8 @@ namespace eval ::leccount::datasheet {
             "transfer, every corner, extracted"}
         {"Wake-up, pd falling to drain within 5 mV, device path, 100 nA and 2 uA" leccount row spec wakeup {} 10 us
             "wakeup, every corner, extracted"}
-        {"Settling of the reference path after pd falls, 100 nA and 2 uA" leccount figure wakeup t_settle_ref_us {} "" us
-            "wakeup, every corner, extracted"}
+        {"Settling of the reference path after pd falls, 100 nA and 2 uA" leccount figure wakeup_ref t_settle_ref_us {} "" us
+            "wakeup_ref, every corner, extracted"}
         {"Drain ripple, 100 nA and 2 uA, device path" leccount figure wakeup ripple_mv {} "" mV
             "wakeup, every corner, extracted"}
         {"Phase margin of the clamp loop, both paths, 100 nA and 2 uA" leccount row spec clamp_stability {} "45 min" deg

@@ -264,6 +264,7 @@ proc ::leccount::model::main {} {
     simulate transfer bench/transfer.spice
     set leakage_figures [simulate leakage bench/leccount_leakage.spice]
     set wake_figures [simulate wakeup bench/wakeup.spice {{.param iin=1u } {.param iin=1e-7 }}]
+    set wake_ref_figures [simulate wakeup_ref bench/wakeup_ref.spice {{.param iin=1u } {.param iin=1e-7 }}]
 
     set leakage [expr {[figure $leakage_figures leakage_pa leakage] * 1e-12}]
     if {abs([figure $leakage_figures pin_error_mv leakage]) > 10.0} {
@@ -273,7 +274,7 @@ proc ::leccount::model::main {} {
         error "the leakage run does not hold the reset stack off"
     }
     set wake [figure $wake_figures t_settle_us wakeup]
-    set settle_ref [figure $wake_figures t_settle_ref_us wakeup]
+    set settle_ref [figure $wake_ref_figures t_settle_ref_us wakeup_ref]
 
     # Report every period of the block runs, and x at each release
     ::leccount::periods::report [file join $dir resets.txt]
