@@ -4,15 +4,56 @@ Run times
 With the reset latch
 --------------------
 
-The table further below is from the clean-clone run of 89759ca, before the reset became a latch.
-No whole run of the reset latch has been timed yet. The period testbenches now run at reltol 1e-5
-with steps of at most an eightieth of a period, which scratch runs on a loaded machine put at about
-1.2 to 2.3 times their earlier cost: transfer at tt took 99 s at reltol 1e-5 and 188 s with the
-tighter step at -40 C (83 s before), the model's block runs 229 s (95 s before), and channel_cal
-1805 to 2130 s (1282 s before on the same machine). A drain-error sample of ``clamp`` takes about
-1 s with x held at vdda. The wakeup runs were shortened to 55 and 35 us because a 60 us run at
-2 uA took about 6 minutes. Whether the whole run stays within 2 CPU hours is not shown, and
-``make`` was not timed on a clean clone after these changes.
+The clean-clone ``.ci/run`` of 0ab85e9 was run on two cores of this machine (``taskset -c 0,1``,
+nothing else on those cores) from 02:53 UTC on 2026-12-23. It had not finished when these notes
+were written. By 04:26 UTC ``signoff run signoff/leccount.toml`` had spent 9,147 s in the runs
+below (from ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount`` in that clone), more
+than the 2 CPU hours that the whole run may take, with channel, channel_cal, kick, loop, noise,
+startup, shift, thresholds, flow, ctrl and the faults still to come. The whole run is therefore
+over budget by a wide margin, and ``signoff/pending`` lists it (ci_budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corners
+     - Runs
+     - Seconds
+   * - wakeup
+     - tt, ss_cold, ff_hot
+     - 6
+     - 4,812
+   * - model
+     - tt, ss_cold, ff_hot
+     - 3
+     - 1,539
+   * - transfer
+     - tt, ss_cold, ff_hot
+     - 3
+     - 1,418
+   * - clamp
+     - tt, ss_cold, ff_hot
+     - 270
+     - 799
+   * - charge
+     - tt
+     - 30
+     - 417
+   * - supply, powerdown
+     - tt, ff_hot
+     - 3
+     - 130
+
+The longest run was wakeup at tt and 2 uA, 1,687 s, over the 20 minutes that a run may take. The
+reference path's run has since become its own testbench, ``wakeup_ref``, so each deck runs one
+transient. Its cost is the resets at 2 uA, one every 60 ns over 55 and 35 us. The charge
+testbench now runs the integrator alone, 417 s for its 30 samples against 7,726 s through the
+whole channel in the previous clean-clone run of 77d30c3 (two cores shared with other runs). The
+period testbenches at reltol 1e-5 with steps of an eightieth of a period cost about 3 times the
+89759ca run: transfer 422 to 505 s a corner against 152 to 173 s. In scratch runs the kick
+testbench takes about 3 CPU minutes a run more where it bisects for the latch's equilibrium
+(ff_hot, ss_cold), and channel_cal took over 30 minutes on a loaded machine. ``make`` was not timed
+on a clean clone after these changes.
 
 The table below gives the wall time of every ngspice run and of every command testbench (model, ctrl, flow) of the ``signoff run`` of ``.ci/run`` on a
 clean clone on 2026-12-22 (commit 89759ca, the listed fault of the force switch open), summed for each testbench at each corner. Each run uses one ngspice
