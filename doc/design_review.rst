@@ -377,5 +377,7 @@ multiplexer, the scan mode and the split supplies). A test named here as pending
      - A half-on DC state always exists on the latch's metastable branch.
      - minor
      - It must be unstable: the kick testbench starts from the operating point on the branch and
-       counts full restores after a kick of under 1 mV either way.
-     - Row ``equilibrium_escape``.
+       counts full restores after a kick of under 1 mV either way. Where Newton misses the branch,
+       the testbench bisects a hold on the latch output for the equilibrium.
+     - Row ``equilibrium_escape``: met at tt, and at ff_hot at 100 nA, 1 uA and 2 uA (5 to 7 full
+       restores, scratch runs); open at ss_cold and 1 uA, where no start on the branch was found.
