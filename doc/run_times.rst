@@ -44,8 +44,10 @@ over budget by a wide margin, and ``signoff/pending`` lists it (ci_budget).
      - 3
      - 130
 
-The longest run was wakeup at tt and 2 uA, 1,687 s, over the 20 minutes that a run may take. The
-reference path's run has since become its own testbench, ``wakeup_ref``, so each deck runs one
+By 04:47 UTC the total was 13,346 s, with channel at tt 1,315 s and at ss_cold 712 s, and
+channel_cal 2,151 s, and three runs were over the 20 minutes that a run may take: channel_cal,
+channel at tt, and wakeup at tt and 2 uA (1,687 s). The
+wakeup's reference-path run has since become its own testbench, ``wakeup_ref``, so each deck runs one
 transient. Its cost is the resets at 2 uA, one every 60 ns over 55 and 35 us. The charge
 testbench now runs the integrator alone, 417 s for its 30 samples against 7,726 s through the
 whole channel in the previous clean-clone run of 77d30c3 (two cores shared with other runs). The
