@@ -19,15 +19,9 @@ Rpd pd_source pd 50
 
 * cascode sink on x
 * The charge per count and its spread come from the integrator, so the clamp is stood for by
-* its cascode: the drain capacitance and strap on x, and the current behind the stack's output
-* resistance returning to the 0.5 V force line, as in the integrator's own testbench. Run
-* through the whole channel, 30 samples took 7,726 s at the solver settings above.
-.param early=100
-Cx x 0 13f $ cascode drain (about 5 fF) and the 8 fF strap
-Vmeter x sink 0
-Vforce force 0 0.5
-Bsink sink force I = {iin} * min(1, max(v(sink) - 0.5, 0) / 0.1)
-Rout sink force {early / iin}
+* its cascode, as in the integrator's own testbench. Run through the whole channel, 30 samples
+* took 7,726 s at the solver settings above.
+.include bench/leccount_cascode.spice
 Cpulse pulse 0 5f
 
 * start x in the middle of its ramp

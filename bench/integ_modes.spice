@@ -1,6 +1,5 @@
 leccount integrator modes: power-down and supply ramps leave no stuck reset
 .param iin=1u
-.param early=100
 .param pd_rise=1 pd_fall=1 supply_rise=0
 .options reltol=1e-5
 Vdda vdda 0 pwl(0 0 {supply_rise} {vdd})
@@ -10,12 +9,7 @@ Xinteg vdda 0 x pd pulse leccount_integ
 Vpd pd_source 0 pwl(0 0 {pd_rise} 0 {pd_rise + 0.1n} {vdd} {pd_fall} {vdd} {pd_fall + 0.1n} 0)
 Rpd pd_source pd 50
 
-* cascode sink on x, as in the integrator-alone testbench
-Cx x 0 13f
-Vmeter x sink 0
-Vforce force 0 0.5
-Bsink sink force I = {iin} * min(1, max(v(sink) - 0.5, 0) / 0.1)
-Rout sink force {early / iin}
+.include bench/leccount_cascode.spice
 Cpulse pulse 0 5f
 
 * thresholds for the measures

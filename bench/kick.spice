@@ -15,8 +15,7 @@ Rpd pd_source pd 50
 
 * kick on x
 * A 1 ns current pulse takes a charge of kick_charge from x, too fast for the loop to follow.
-* Gear integration adds no ringing of its own, so the run without a kick can stay at the
-* equilibrium, and an escape after a kick comes from the circuit.
+* Gear integration adds no ringing of its own, so an escape after a kick comes from the circuit.
 Ikick xchan.xcore.x 0 pulse(0 {kick_charge / 1n} 5n 100p 100p 0.9n 1)
 
 * hold on the latch output while the operating point is solved

@@ -7,21 +7,9 @@ leccount wakeup_ref: power-down release with the reference selected
 Vdda vdda 0 {vdd}
 Xchan vdda 0 vdig vd vg_svt vg_lvt iref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_ref pd pulse leccount_channel
 
-* device 3 or the reference path, with an optional change to the reference at t_switch
-.param ref_on=0 to_ref=0 t_switch=20u
-.param sel_ref_start={vdig * ref_on} sel_ref_end={vdig * max(ref_on, to_ref)}
-Vsel_ref sel_ref_source 0 pwl(0 {sel_ref_start} {t_switch} {sel_ref_start} {t_switch + 1n} {sel_ref_end})
-Rsel_ref sel_ref_source sel_ref 50
-Vsel3 sel3_source 0 pwl(0 {vdig - sel_ref_start} {t_switch} {vdig - sel_ref_start} {t_switch + 1n} {vdig - sel_ref_end})
-Rsel3 sel3_source sel3 50
-Vsel_low sel_low 0 0
-Rsel0 sel_low sel0 50
-Rsel1 sel_low sel1 50
-Rsel2 sel_low sel2 50
-Rsel4 sel_low sel4 50
-Rsel5 sel_low sel5 50
-Rsel6 sel_low sel6 50
-Rsel7 sel_low sel7 50
+* reference path selected
+.param sel_ref_level={vdig} sel3_level=0
+.include bench/leccount_select.spice
 
 * power-down falls at t = 0
 Vpd pd_source 0 pwl(0 {vdig} 1n 0)
@@ -52,8 +40,6 @@ echo "device gate $gate V"
 
 * reference path
 * The run lasts well past the 50 us that the blank covers, so a slow settling is read, not cut off.
-alterparam ref_on = 1
-reset
 alter vsvt dc = $gate
 tran 10n 55u
 let outside = abs(v(iref) - 0.5) gt 0.005
