@@ -490,8 +490,9 @@ Operating points of the running channel with the latch
    testbenches now hold x at vdda with a bench source, as the noise testbench already held it,
    where the latch has a single state. Held at vdda or at mid-ramp, the drain error at 1 uA reads the same within 0.001 mV at
    tt, ss_cold and ff_hot (-0.0995, -0.4176 and 0.2020 mV, scratch runs of ``clamp``), and the
-   phase margin at ff_hot and 100 nA reads 49.0 deg both ways. The agreement with the mean over
-   whole periods (``clamp_periods``) was not run again with the latch.
+   phase margin at ff_hot and 100 nA reads 49.0 deg both ways. With the latch, ``clamp_periods``
+   reads -0.0998 mV over whole periods at tt and 1 uA against -0.0995 mV from ``clamp`` with x held
+   (``signoff sim signoff/crossings/leccount_crossings.toml``, scratch run of 77d30c3).
 
 Clamp alone with the integrator's latch on x
    The clamp's own testbench loaded x with the integrator and read the drain at the operating
@@ -500,6 +501,17 @@ Clamp alone with the integrator's latch on x
    limit (clean-clone run of 1e531b5, ``signoff/leccount_clamp.toml``). The testbench now holds x
    at vdda as the channel's clamp testbench does, and reads 0.32 mV there (``signoff sim``,
    ff_hot, 100 nA). The configuration ends SIGNOFF PASS again.
+
+Pulses counted in integ_modes
+   integ_modes counted the rises of the pulse inside a window that opened after each event, so a
+   pulse already high when the window opened counted as a rise. At ss, -40 C, 1.62 V with res and
+   cap low and 2 uA the count was one more than ``meas`` could find, and the run printed no figure
+   (``make crossings``). A rise now counts only where the pulse itself crosses mid after the event.
+
+Pairing of the convergence runs
+   ``transfer`` runs at three temperatures at tt, and ``make convergence`` handed all three records
+   of a variant to one comparison, which stopped with a usage error. The runs are now paired by
+   their folder names.
 
 Convergence of the period testbenches
    ``make convergence`` reruns each period testbench at tt with reltol 1e-6 and with the step bound
