@@ -40,11 +40,20 @@ select lines from sel_code. A typical session runs as follows:
    each. The controller blanks on a change of selection but not on a change of current, so discard
    the frame in which your reference current steps. Fit Q and td as given under Calibration.
 3. Select a device (sel_code 0 to 7) and read a count in each frame. Convert every count to a
-   current with Q and td.
+   current with Q and td. Repeat step 2 after any change of vdda or of the temperature
+   (Calibration).
 4. Raise pd to stop. The macro then draws under 1 uA.
 
 The controller discards the frames in which the clamp is still settling, so every count that it
-gives with valid belongs to one selection after its blank.
+gives with valid belongs to one selection after its blank. This holds with 2 pF from iref to vssa
+(source, pad and wiring), the load on iref in every channel testbench. It fails with a larger
+capacitance on iref: with 10 pF, at ff_hot and 100 nA, with a 20 MHz clk and frames shorter than
+1024 cycles, a reference that is selected as pd falls is still settling when the first frame starts,
+and that first count is wrong. In power-down the cascode gate is held at vssa and the follower that
+holds the reference path's compensation capacitor at the gate voltage is off, so the capacitor is
+not at the gate voltage when the controller raises sel_ref after pd falls. Switching it onto the
+gate lifts iref, and only the reference current brings the pin back to 0.5 V, so this settling grows
+with the capacitance on iref over the current.
 
 Blocks
 ------
@@ -134,7 +143,9 @@ Pins
    * - iref
      - analog in
      - Reference input. It is held at 0.5 V while selected and parked at vssa otherwise. Your
-       reference source sinks the current from this pin.
+       reference source sinks the current from this pin. The reference path's figures (settling,
+       phase margin and noise) are for 2 pF from iref to vssa, counting the source, the pad and
+       the wiring.
    * - sel0 to sel7, sel_ref
      - digital in (vdig)
      - One-hot selection from the controller.
@@ -452,7 +463,8 @@ from the next whole run. Until then, the design notes give the figures of the re
      - 10
      - us
      - wakeup, every corner, extracted
-   * - Settling of the reference path after pd falls, 100 nA and 2 uA
+   * - Settling of the reference path after pd falls, 100 nA and 2 uA, 2 pF on iref, sel_ref held
+       high through power-down
      - 15.2 (ff_hot)
      - 22.7, 26.5
      - over 50 (ss_cold, 100 nA)
@@ -466,7 +478,7 @@ from the next whole run. Until then, the design notes give the figures of the re
      -
      - mV
      - wakeup, every corner, extracted
-   * - Phase margin of the clamp loop, both paths, 100 nA and 2 uA
+   * - Phase margin of the clamp loop, both paths, 100 nA and 2 uA, 2 pF on iref
      - 49.1 (ff_hot)
      - 53.6
      - 63.9 (ss_cold)
@@ -509,7 +521,7 @@ from the next whole run. Until then, the design notes give the figures of the re
      - uA
      - flow, from the kit's cell SPICE in ngspice, averaged over input states (run of
        ``signoff sim signoff/leccount.toml flow`` at commit 7dcce3f, not the clean-clone run)
-   * - Input-referred current noise at 1 kHz and 1 uA
+   * - Input-referred current noise at 1 kHz and 1 uA, reference path, 2 pF on iref
      - 0.0053 (ss_cold)
      - 0.0055
      - 0.015 (ff_hot)
@@ -616,10 +628,15 @@ A device is then read from its count N as
    I = \frac{Q}{T - t_d}, \qquad T = \frac{F}{N}
 
 You must take I1 and I2 as the currents measured into the pin, not the nominal values of your
-source, because a finite source impedance moves the current that reaches the channel. Calibrate at
-the temperature and supply of the measurement, since Q moves from 89.7 to 120.2 fC over the corners.
-The fit is implemented in scripts/leccount_fit.tcl, which reads a record of "role current period"
-lines and prints q_fc, td_ns and the worst residual.
+source, because a finite source impedance moves the current that reaches the channel. The fit is
+implemented in scripts/leccount_fit.tcl, which reads a record of "role current period" lines and
+prints q_fc, td_ns and the worst residual.
+
+A calibration holds only at the vdda and the temperature at which it was taken, because Q follows
+the swing of x from vdda down to the detector's threshold, and both vdda and the temperature move
+that swing. Recalibrate after any change of either; the same nominal supply is not enough. A
+calibration taken at 1.8 V and 27 C and held while vdda moves to 1.71 or 1.89 V, or while the
+temperature moves to -40 or 85 C, fails the 1% of reading.
 
 Controller
 ----------
@@ -659,7 +676,8 @@ after reset.
      - ovf rises at once and stays high until a frame ends without either.
 
 The blank covers the settling of the clamp after wake-up and after every change of selection. The
-device path settles within 9 us at every corner and the reference path within 27 us at tt, while
+device path settles within 9 us at every corner and the reference path within 27 us at tt, the
+latter with 2 pF on iref and sel_ref held high through power-down (Electrical characteristics).
 1024 cycles last 102 us at 10 MHz and 51.2 us at 20 MHz. A frame longer than 1024 cycles lengthens
 the blank with it. In the channel testbench, with a 20 MHz clk and 400-cycle frames, the first valid
 came 71.5 us after pd fell at every corner.

@@ -12,6 +12,19 @@ Clamp
 
 The entries of the rework come first, then those of the first cut.
 
+Reference path after power-down with more capacitance on iref
+   In power-down the cascode gate is held at vssa and the follower that keeps the reference-path
+   capacitor at the gate voltage is off, so the capacitor is not at the gate voltage when the
+   controller raises sel_ref, once its synchronizer has passed the fall of pd. Switching the
+   capacitor onto the gate lifts the gate, the cascode pulls iref up, and only the reference
+   current brings the pin back to 0.5 V, so the settling grows with the capacitance on iref over
+   the current. The wakeup_ref testbench holds sel_ref high through power-down, so there the
+   capacitor is discharged through the gate and the step does not occur. Its figures, and those of
+   loop and noise, are taken with 2 pF on iref. The circuit is unchanged: the datasheet gives the
+   reference path's figures for 2 pF on iref and names, in words, the case with 10 pF at ff_hot in
+   which the first count after pd is wrong. No testbench of the project runs the controller's order
+   of pd and sel_ref with more than 2 pF on iref.
+
 Reference-path switches near off at ss_cold
    The held capacitor's switches were standard transmission gates. With the cascode gate near 1 V
    at ss, -40 C and 1.62 V, the nfet had 0.62 V of gate drive against a threshold near 0.95 V and

@@ -29,11 +29,11 @@ namespace eval ::leccount::datasheet {
             "transfer, every corner, extracted"}
         {"Wake-up, pd falling to drain within 5 mV, device path, 100 nA and 2 uA" leccount row spec wakeup {} 10 us
             "wakeup, every corner, extracted"}
-        {"Settling of the reference path after pd falls, 100 nA and 2 uA" leccount figure wakeup_ref t_settle_ref_us {} "" us
+        {"Settling of the reference path after pd falls, 100 nA and 2 uA, 2 pF on iref, sel_ref held high through power-down" leccount figure wakeup_ref t_settle_ref_us {} "" us
             "wakeup_ref, every corner, extracted"}
         {"Drain ripple, 100 nA and 2 uA, device path" leccount figure wakeup ripple_mv {} "" mV
             "wakeup, every corner, extracted"}
-        {"Phase margin of the clamp loop, both paths, 100 nA and 2 uA" leccount row spec clamp_stability {} "45 min" deg
+        {"Phase margin of the clamp loop, both paths, 100 nA and 2 uA, 2 pF on iref" leccount row spec clamp_stability {} "45 min" deg
             "loop, every corner, extracted"}
         {"Amplifier headroom at 2 uA" leccount figure loop headroom_mv {_iin_2e-06$} "" mV
             "loop, every corner, extracted"}
@@ -45,7 +45,7 @@ namespace eval ::leccount::datasheet {
             "powerdown, ff_hot, extracted"}
         {"Leakage of the controller, every routed instance, ff, 125 C, 1.98 V" leccount figure flow ilogic_ua {} "" uA
             "flow, from the kit's cell SPICE in ngspice, averaged over input states" max}
-        {"Input-referred current noise at 1 kHz and 1 uA" leccount row spec input_noise {} "0.5 (stretch)" pA/rtHz
+        {"Input-referred current noise at 1 kHz and 1 uA, reference path, 2 pF on iref" leccount row spec input_noise {} "0.5 (stretch)" pA/rtHz
             "noise, every corner, extracted, estimated from .noise"}
         {"Reading error of a device near 1 uA after calibration, whole channel" leccount row spec function_typical {} 2 %
             "channel_cal, tt, extracted, with the controller"}

@@ -6,7 +6,8 @@ holds each drain at 0.5 V. The current is converted by current-mode single-slope
 discharges a capacitor from the supply to an inverter threshold, a reset latch restores the
 capacitor, and a controller counts resets in a programmable frame. A two-point calibration with
 reference currents of 200 nA and 2 uA fits the charge per count and the reset dead time, and a
-reading is then I = Q / (T - td), with T the frame length over the count.
+reading is then I = Q / (T - td), with T the frame length over the count. A calibration holds only
+at the vdda and temperature at which it was taken (datasheet, Calibration).
 
 ```
  vg_svt vg_lvt            vd (0.5 V)        vdda
@@ -70,7 +71,7 @@ thresholds with both blocks extracted, wakeup with the timer reset and the new s
 | q_fc, td_ns (transfer) | 105.3 fC, 7.2 ns | 86.4 fC, 13.0 ns | 124.2 fC, 6.4 ns |
 | period_spread_pct, release_spread_pct (transfer) | 0.0019, 0.0018 | 0.0027, 0.0016 | 0.0038, 0.0015 |
 | detector_mv, restore_mv (thresholds) | 932, 1404 | 913, 1118 | 930, 1746 |
-| t_settle_ref_us, 100 nA / 2 uA (wakeup) | 22.7 / 26.4 | 36.6 / 40.9 | 15.7 / 15.2 |
+| t_settle_ref_us, 100 nA / 2 uA (wakeup, 2 pF on iref, sel_ref held high through power-down) | 22.7 / 26.4 | 36.6 / 40.9 | 15.7 / 15.2 |
 | ref_switch_error_mv, 100 nA / 2 uA (wakeup) | 9.2 / 2.3 | 4.3 / -0.54 | 16.6 / not run |
 
 On the device path, 30 samples of `clamp_device` at 1 uA (a testbench of the crossings configuration, run outside CI by `signoff sim signoff/crossings/leccount_crossings.toml clamp_device --corner tt,ss_cold,ff_hot --samples 30`) give abs(mean) +
