@@ -4,6 +4,21 @@ Run times
 With the reset latch
 --------------------
 
+The clean-clone ``.ci/run`` of 58648cc (the reset latch with the reference-path switches, the
+wakeup_ref split and the integrator's charge testbench) was run on this machine from 17:58 UTC on
+2026-12-23, with an empty HOME and no taskset, so signoff ran its ngspice runs on all eight cores.
+It finished in 4,970 s of wall time with exit 0: ``SIGNOFF OPEN`` for signoff/leccount.toml (spec
+3,459 s, open only on equilibrium_escape; faults 1,426 s, 5 of 5 caught), ``SIGNOFF PASS`` for
+signoff/leccount_clamp.toml and ``SIGNOFF OPEN`` for signoff/leccount_integ.toml (open only on
+release_delay_ratio). ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
+build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone gives 30,169 s of run
+time summed over runs (the faults' reruns counted twice, as below), about four times the 2 CPU
+hours, and a longest run of 2,624 s. The runs over 15 minutes were channel_cal at tt (2,624 s),
+channel at tt, ss_cold and ff_hot (1,410, 1,202 and 1,195 s), the planted fault
+force_switch_low_threshold (1,426 s) and startup at tt (1,095 s) and ff_hot (942 s). The budget
+stays open in ``signoff/pending`` (ci_budget). Spread over two cores, 30,169 s of runs would take
+over 4 hours, beyond the 120 minutes of CI.
+
 The clean-clone ``.ci/run`` of 0ab85e9 was run on two cores of this machine (``taskset -c 0,1``,
 nothing else on those cores) from 02:53 UTC on 2026-12-23. It had not finished when these notes
 were written. By 04:26 UTC ``signoff run signoff/leccount.toml`` had spent 9,147 s in the runs
