@@ -49,11 +49,9 @@ gives with valid belongs to one selection after its blank. This holds with 2 pF 
 (source, pad and wiring), the load on iref in every channel testbench. It fails with a larger
 capacitance on iref: with 10 pF, at ff_hot and 100 nA, with a 20 MHz clk and frames shorter than
 1024 cycles, a reference that is selected as pd falls is still settling when the first frame starts,
-and that first count is wrong. In power-down the cascode gate is held at vssa and the follower that
-holds the reference path's compensation capacitor at the gate voltage is off, so the capacitor is
-not at the gate voltage when the controller raises sel_ref after pd falls. Switching it onto the
-gate lifts iref, and only the reference current brings the pin back to 0.5 V, so this settling grows
-with the capacitance on iref over the current.
+and that first count is wrong. The reference path's compensation capacitor is not held at the
+cascode gate's voltage in power-down, so switching it in after pd falls lifts iref, and the time
+the pin takes to return grows with the capacitance on iref over the current (design notes).
 
 Blocks
 ------
@@ -755,5 +753,8 @@ sign-off.
 - With the force switch drawn as a minimum-length low-threshold device (a planted fault), the model
   run at tt stops on a dead time of -2.5 ns at 100 nA, so that fault is not shown caught at every
   corner.
+- After pd falls the reference path's compensation capacitor is switched onto the cascode gate
+  away from the gate voltage, so the reference path's figures hold for 2 pF on iref only. No
+  testbench runs the controller's order of pd and sel_ref.
 
 .. open items: end

@@ -23,7 +23,9 @@ Reference path after power-down with more capacitance on iref
    loop and noise, are taken with 2 pF on iref. The circuit is unchanged: the datasheet gives the
    reference path's figures for 2 pF on iref and names, in words, the case with 10 pF at ff_hot in
    which the first count after pd is wrong. No testbench of the project runs the controller's order
-   of pd and sel_ref with more than 2 pF on iref.
+   of pd and sel_ref: wakeup_ref holds sel_ref high through power-down, and channel and channel_cal
+   hold pd low and select the reference after rst_n rises. ``signoff/pending`` lists the step
+   (reference_wake_step).
 
 Reference-path switches near off at ss_cold
    The held capacitor's switches were standard transmission gates. With the cascode gate near 1 V

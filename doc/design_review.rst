@@ -70,6 +70,12 @@ multiplexer, the scan mode and the split supplies). A test named here as pending
      - ``wakeup`` prints ``t_settle_ref_us``. ``channel`` runs the reference path with 20 us frames
        and prints ``settle_counts``, the change from the first valid frame to the second.
        Row ``ctrl_bench`` checks the blank after wake-up and after every selection change.
+       The compensation has no charge step at a selection change while running, but it has one
+       after pd falls, because the follower that holds its capacitor is off in power-down
+       (design notes, Reference path after power-down with more capacitance on iref). No
+       testbench runs the controller's order of pd and sel_ref: ``wakeup_ref`` holds sel_ref high
+       through power-down, and ``channel`` holds pd low. The datasheet gives the reference path's
+       figures for 2 pF on iref, and ``signoff/pending`` lists the step (reference_wake_step).
    * - R7
      - A 20 us supply ramp reaches the clamp's working supply only after 11.6 to 14.2 us, and
        neither a fast nor a slow ramp is tested.
