@@ -4,20 +4,284 @@ Run times
 With the reset latch
 --------------------
 
-The clean-clone ``.ci/run`` of 58648cc (the reset latch with the reference-path switches, the
-wakeup_ref split and the integrator's charge testbench) was run on this machine from 17:58 UTC on
-2026-12-23, with an empty HOME and no taskset, so signoff ran its ngspice runs on all eight cores.
-It finished in 4,970 s of wall time with exit 0: ``SIGNOFF OPEN`` for signoff/leccount.toml (spec
-3,459 s, open only on equilibrium_escape; faults 1,426 s, 5 of 5 caught), ``SIGNOFF PASS`` for
-signoff/leccount_clamp.toml and ``SIGNOFF OPEN`` for signoff/leccount_integ.toml (open only on
-release_delay_ratio). ``tclsh scripts/leccount_run_times.tcl build/signoff/leccount
-build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone gives 30,169 s of run
-time summed over runs (the faults' reruns counted twice, as below), about four times the 2 CPU
-hours, and a longest run of 2,624 s. The runs over 15 minutes were channel_cal at tt (2,624 s),
-channel at tt, ss_cold and ff_hot (1,410, 1,202 and 1,195 s), the planted fault
-force_switch_low_threshold (1,426 s) and startup at tt (1,095 s) and ff_hot (942 s). The budget
-stays open in ``signoff/pending`` (ci_budget). Spread over two cores, 30,169 s of runs would take
-over 4 hours, beyond the 120 minutes of CI.
+The clean-clone ``.ci/run`` of d0e695e was run on this machine (eight cores, no taskset) from
+19:28 UTC on 2026-12-23, beside a copy of the shared folder, with an empty HOME and CI=true, as CI
+runs it. It finished in 5,189 s of wall time with exit 0: ``SIGNOFF OPEN`` for
+signoff/leccount.toml (spec 3,811 s, open only on equilibrium_escape; faults 1,302 s, 5 of 5
+caught), ``SIGNOFF PASS`` for signoff/leccount_clamp.toml and ``SIGNOFF OPEN`` for
+signoff/leccount_integ.toml (open only on release_delay_ratio); the lock check passed in each.
+signoff ran up to eight ngspice runs at once, one thread each. A run's wall time stands in for its
+CPU time here; the CPU time itself was not read. The table gives the wall time of every run,
+summed for each testbench at each corner, tabulated by ``tclsh scripts/leccount_run_times.tcl
+build/signoff/leccount build/signoff/leccount_clamp build/signoff/leccount_integ`` in that clone
+(a planted fault's row is its whole run, whose reruns are also counted under their testbench, so
+they are counted twice in the total).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Runs
+     - Seconds
+   * - channel
+     - ff_hot
+     - 1
+     - 1240
+   * - channel
+     - ss_cold
+     - 1
+     - 1296
+   * - channel
+     - tt
+     - 1
+     - 1460
+   * - channel_cal
+     - tt
+     - 1
+     - 2919
+   * - charge
+     - tt
+     - 30
+     - 264
+   * - clamp
+     - ff_hot
+     - 90
+     - 207
+   * - clamp
+     - ss_cold
+     - 90
+     - 232
+   * - clamp
+     - tt
+     - 90
+     - 267
+   * - clamp_alone
+     - ff_hot
+     - 2
+     - 2
+   * - clamp_alone
+     - ss_cold
+     - 2
+     - 3
+   * - clamp_alone
+     - tt
+     - 2
+     - 2
+   * - ctrl
+     - tt
+     - 4
+     - 382
+   * - faults
+     - clamp_follower_tail_swap
+     - 1
+     - 4
+   * - faults
+     - compensation_cap_decimal
+     - 1
+     - 574
+   * - faults
+     - ctrl_code_unfiltered
+     - 1
+     - 94
+   * - faults
+     - ctrl_select_ungated
+     - 1
+     - 91
+   * - faults
+     - ctrl_stuck_two_samples
+     - 1
+     - 78
+   * - faults
+     - force_switch_low_threshold
+     - 1
+     - 1301
+   * - faults
+     - integ_detector_flavour
+     - 1
+     - 2
+   * - flow
+     - tt
+     - 1
+     - 505
+   * - integ_alone
+     - ff_hot
+     - 1
+     - 32
+   * - integ_alone
+     - ss_cold
+     - 1
+     - 30
+   * - integ_alone
+     - tt
+     - 1
+     - 28
+   * - integ_modes
+     - ff_hot
+     - 2
+     - 36
+   * - integ_modes
+     - ss_cold
+     - 2
+     - 45
+   * - integ_modes
+     - tt
+     - 2
+     - 44
+   * - kick
+     - ff_hot
+     - 3
+     - 902
+   * - kick
+     - ss_cold
+     - 3
+     - 933
+   * - kick
+     - tt
+     - 3
+     - 250
+   * - loop
+     - ff_hot
+     - 4
+     - 616
+   * - loop
+     - ss_cold
+     - 4
+     - 607
+   * - loop
+     - tt
+     - 4
+     - 621
+   * - model
+     - ff_hot
+     - 2
+     - 1404
+   * - model
+     - ss_cold
+     - 2
+     - 1444
+   * - model
+     - tt
+     - 2
+     - 1806
+   * - noise
+     - ff_hot
+     - 1
+     - 2
+   * - noise
+     - ss_cold
+     - 1
+     - 2
+   * - noise
+     - tt
+     - 1
+     - 2
+   * - powerdown
+     - ff_hot
+     - 1
+     - 4
+   * - powerdown
+     - ff_hot_vdig_1.62
+     - 1
+     - 4
+   * - shift
+     - ff_hot_vdig_1.62
+     - 1
+     - 0
+   * - shift
+     - ff_hot_vdig_1.98
+     - 1
+     - 0
+   * - shift
+     - ss_cold_vdig_1.62
+     - 1
+     - 1
+   * - shift
+     - ss_cold_vdig_1.98
+     - 1
+     - 1
+   * - shift
+     - tt_vdig_1.62
+     - 1
+     - 1
+   * - shift
+     - tt_vdig_1.98
+     - 1
+     - 1
+   * - startup
+     - ff_hot
+     - 1
+     - 1072
+   * - startup
+     - ss_cold
+     - 1
+     - 665
+   * - startup
+     - tt
+     - 1
+     - 1278
+   * - supply
+     - tt
+     - 2
+     - 205
+   * - thresholds
+     - ff_hot
+     - 1
+     - 5
+   * - thresholds
+     - ss_cold
+     - 1
+     - 6
+   * - thresholds
+     - tt
+     - 1
+     - 9
+   * - transfer
+     - ff_hot
+     - 3
+     - 1369
+   * - transfer
+     - ss_cold
+     - 3
+     - 1675
+   * - transfer
+     - tt
+     - 3
+     - 1389
+   * - wakeup
+     - ff_hot
+     - 2
+     - 844
+   * - wakeup
+     - ss_cold
+     - 2
+     - 761
+   * - wakeup
+     - tt
+     - 2
+     - 906
+   * - wakeup_ref
+     - ff_hot
+     - 2
+     - 957
+   * - wakeup_ref
+     - ss_cold
+     - 2
+     - 794
+   * - wakeup_ref
+     - tt
+     - 2
+     - 1106
+
+The runs add up to 32,780 s, about 4.6 times the 2 CPU hours, and the longest run took 2,919 s
+(channel_cal at tt). The single runs over 15 minutes were channel_cal at tt, channel at tt, ss_cold
+and ff_hot, the planted fault force_switch_low_threshold, and startup at tt and ff_hot; the rows of
+several runs (model, transfer, kick, wakeup, wakeup_ref) give only their sum, so whether one of
+their runs passed 15 minutes is not shown here. Spread over two cores, 32,780 s of runs would take
+over 4.5 hours, beyond the 120 minutes of CI. The budget stays open in ``signoff/pending``
+(ci_budget). The clean-clone run of 58648cc (the same circuits and benches, without the shared
+folder beside it) had taken 4,970 s of wall time and 30,169 s of runs. ``make`` was not timed on a
+clean clone of this state.
 
 The clean-clone ``.ci/run`` of 0ab85e9 was run on two cores of this machine (``taskset -c 0,1``,
 nothing else on those cores) from 02:53 UTC on 2026-12-23. It had not finished when these notes
